@@ -99,9 +99,10 @@ not built. The last column names that part.
        comparisons, ngspice options within 1% of a default run and the
        corners in parallel.
      - The replica bench uses a 1 ns print step and CI prints its own elapsed
-       time. The loop run time on the extracted netlist is not measured yet,
-       because the loop is not built. The first loop run records the time of
-       each part of ``signoff run``.
+       time. The bench caps the internal step at 0.1 ns, because a 1 ns
+       internal step read the delay 0.8 ns long. The loop run time on the
+       extracted netlist is not measured yet, because the loop is not built.
+       The first loop run records the time of each part of ``signoff run``.
    * - DR-8
      - major
      - With the PFD armed at the second P period, the 273 ns replica edge at

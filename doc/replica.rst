@@ -1,0 +1,109 @@
+Critical-path replica
+=====================
+
+The replica is the delay that the body-bias generator locks to the reference
+period. It is a chain of 40 own minimum inverters, each loaded by one
+cap_mim_m3_1 unit drawn above the chain, so that its delay depends on the
+drive current of both devices as a logic path does. The nfets sit in the
+isolated P-well of a deep n-well island and the pfets in its N-well, so the
+delay follows VPW and VNW. The chain does not invert, and a rising edge at IN
+gives a rising edge at OUT one replica delay later.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - IN
+     - input
+     - launch edge, on met2 at the left of the island
+   * - OUT
+     - output
+     - delayed edge, on met2 at the right of the island
+   * - VDDR
+     - supply
+     - 1.2 V, the replica's own supply
+   * - VSS
+     - supply
+     - ground, the MIM top plates and the substrate ring
+   * - VNW
+     - bias
+     - the island's N-well and deep n-well
+   * - VPW
+     - bias
+     - the island's isolated P-well
+
+Construction
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - stages
+     - 40, in 5 rows of 8 that run left to right and back
+   * - inverter
+     - nfet_01v8 W 0.42 um and pfet_01v8 W 0.84 um, L 0.15 um
+   * - load
+     - one cap_mim_m3_1 of 6.27 um by 6.27 um a stage, 82.4 fF by the kit's
+       area model
+   * - MIM plates
+     - bottom plate (met3) on the stage output, top plate on a met4 sheet tied
+       to VSS
+   * - stage pitch
+     - 8.095 um by 7.75 um, set by the 1.2 um between bottom plates
+   * - island
+     - deep n-well with an N-well ring and tap ring on VNW, a P-well tap ring
+       on VPW and a substrate tap ring on VSS; a band of 12 um above the chain
+       is kept for the threshold sensors
+   * - area
+     - 4774 um²
+
+The load was fitted on the extracted netlist. With MIM sides of 6.2 um and
+6.3 um the tt zero-bias delay was 97.97 ns and 100.88 ns, and a straight line
+in the MIM's area capacitance between them gives 6.27 um. Each stage output
+also carries about 8 fF of extracted wiring.
+
+Figures
+-------
+
+The figures come from ``signoff run signoff/bbgen.toml`` with the bench
+``benches/replica.sp`` on the extracted netlist, at tt, 27 °C and 1.2 V, with
+VNW at VDDR and VPW at 0 V. The delay runs from IN rising through half of VDDR
+to OUT rising through half of VDDR. The slopes are central differences over
+±50 mV about zero bias, where both device models are inside their stated
+forward-bias range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - ``delay_ns``
+     - 100.00 ns
+     -
+   * - ``target_offset_pct``
+     - 0.001 %
+     - at most 0.9 %
+   * - ``kcpr_nw``
+     - 36.5 ns/V
+     -
+   * - ``kcpr_pw``
+     - −35.0 ns/V
+     -
+
+A positive ``kcpr_nw`` means that lowering VNW (forward bias on the pfets)
+shortens the delay, and a negative ``kcpr_pw`` that raising VPW (forward bias
+on the nfets) shortens it. The bench keeps a print step of 1 ns and caps the
+internal time step at 0.1 ns. With the internal step left at 1 ns the delay
+read 0.8 ns long, which is most of the 0.9 % that ``target_offset`` allows.
+
+Only tt is simulated, because the target is defined at tt, 27 °C and zero
+bias. The replica at the other corners is measured by the loop bench, which
+is not built yet.

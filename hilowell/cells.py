@@ -1,11 +1,12 @@
-"""The own inverter and the critical-path replica."""
+"""The own inverter, the critical-path replica and a set of generator outputs."""
 
+import os
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
 from . import devices, tech
-from .devices import Canvas, contact_row
+from .devices import Canvas
 from .primitives import dnw_island
 from .tech import RULES as R, RuleError
 
@@ -25,8 +26,6 @@ NTAP_Y = 2365
 NWELL_Y0 = 800
 EDGE = 190                 # cell edge to the diff, left and right
 TAP_INSET = 180            # tap end to the cell edge, so the well encloses it
-
-INVERTER_PORTS = ("A", "Y", "VDD", "VSS", "VNW", "VPW")
 
 
 @dataclass
@@ -369,15 +368,14 @@ TAP_HEIGHT = 2 * R["licon.7"] + R["licon.1"]
 
 def build(directory):
     """Write every cell's GDS into directory/gds."""
-    import os
     os.makedirs(os.path.join(directory, "gds"), exist_ok=True)
     paths = []
     for cell_name, make in (("inverter", lambda layout: inverter(layout)[0]),
-                            ("replica", lambda layout: replica(layout)),
-                            ("mosfets", lambda layout: mosfets(layout))):
+                            ("replica", replica),
+                            ("mosfets", mosfets)):
         layout = kdb.Layout()
         layout.dbu = tech.DBU
-        top = make(layout)
+        make(layout)
         path = os.path.join(directory, "gds", f"{cell_name}.gds")
         layout.write(path, kdb.SaveLayoutOptions())
         paths.append(path)

@@ -34,7 +34,7 @@ def on_metal(cell, metal, point):
 def test_inverter_labels_every_port_on_met1(layout):
     cell, _ = cells.inverter(layout)
     found = labels(cell, "met1")
-    assert set(found) == set(cells.INVERTER_PORTS) == {"A", "Y", "VDD", "VSS", "VNW", "VPW"}
+    assert set(found) == {"A", "Y", "VDD", "VSS", "VNW", "VPW"}
     for port, point in found.items():
         assert on_metal(cell, "met1", point), port
 

@@ -59,15 +59,17 @@ Construction
      - 8.095 um by 7.75 um, set by the 1.2 um between bottom plates
    * - island
      - deep n-well with an N-well ring and tap ring on VNW, a P-well tap ring
-       on VPW and a substrate tap ring on VSS; a band of 12 um above the chain
-       is kept for the threshold sensors
+       on VPW and a substrate tap ring on VSS, with a band of 12 um above the
+       chain kept for the threshold sensors
    * - area
-     - 4774 um²
+     - 4774 um² (``replica.area_um2`` of ``signoff run signoff/bbgen.toml``)
 
-The load was fitted on the extracted netlist. With MIM sides of 6.2 um and
-6.3 um the tt zero-bias delay was 97.97 ns and 100.88 ns, and a straight line
-in the MIM's area capacitance between them gives 6.27 um. Each stage output
-also carries about 8 fF of extracted wiring.
+The load was fitted on the extracted netlist. Builds with MIM sides of 6.2 um
+and 6.3 um gave tt zero-bias delays of 97.97 ns and 100.88 ns in
+``signoff sim signoff/bbgen.toml replica --corner tt``, and a straight line in
+the MIM's area capacitance between them gives 6.27 um. In the netlist that
+``signoff extract signoff/bbgen.toml replica`` writes, each stage output
+carries about 8 fF of wiring capacitance besides its MIM unit.
 
 Figures
 -------
@@ -101,8 +103,10 @@ forward-bias range.
 A positive ``kcpr_nw`` means that lowering VNW (forward bias on the pfets)
 shortens the delay, and a negative ``kcpr_pw`` that raising VPW (forward bias
 on the nfets) shortens it. The bench keeps a print step of 1 ns and caps the
-internal time step at 0.1 ns. With the internal step left at 1 ns the delay
-read 0.8 ns long, which is most of the 0.9 % that ``target_offset`` allows.
+internal time step at 0.1 ns. With the internal step left at 1 ns the same
+command read the delay of a 6.245 um build 0.8 ns longer (100.06 ns against
+99.27 ns), which is most of the 0.9 % that ``target_offset`` allows, and a
+0.02 ns step moved it by less than 0.01 ns.
 
 Only tt is simulated, because the target is defined at tt, 27 °C and zero
 bias. The replica at the other corners is measured by the loop bench, which

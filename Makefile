@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff sizing clean
+.PHONY: all test signoff sizing study clean
 
 all: | $(VENV)/installed
 	$(PY) -m hilowell.build build
@@ -21,6 +21,22 @@ signoff: all
 
 sizing: all
 	$(PY) -m hilowell.sizing
+
+# plan studies, run by hand: the kit's library path is filled in here
+KIT_LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+STUDIES := buffer_headroom replica_sag
+
+study: all
+	signoff extract signoff/bbgen.toml replica
+	mkdir -p build/study
+	printf 'set ngbehavior=hsa\nset skywaterpdk\noption noinit\n' > build/study/.spiceinit
+	for deck in $(STUDIES); do \
+	    sed -e 's|KIT_LIBRARY|$(KIT_LIBRARY)|' -e 's|EXTRACTED_REPLICA|$(CURDIR)/build/extracted/replica.spice|' \
+	        benches/$$deck.sp > build/study/$$deck.sp; \
+	    (cd build/study && ngspice -b $$deck.sp > $$deck.log 2>&1) || exit 1; \
+	done
+	grep -ohE '^[a-z0-9_]+_(v|a|ns) *= *[-+.e0-9]+' $(STUDIES:%=build/study/%.log) | tee build/study/figures.txt
+	test $$(wc -l < build/study/figures.txt) -eq 7
 
 clean:
 	rm -rf build

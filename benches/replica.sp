@@ -17,19 +17,19 @@ let bias = @vpw[dc]
 set vpw0 = $&bias
 
 * results are kept in shell variables, since each tran starts a new plot
-tran 1n 300n 0 0.1n
+tran 1n 500n 0 0.1n
 meas tran delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
 let ns = delay * 1e9
 set d0 = $&ns
 
 * n-well reverse and forward about zero bias
 alter @vnw[dc] = $vnw0 + $step
-tran 1n 300n 0 0.1n
+tran 1n 500n 0 0.1n
 meas tran delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
 let ns = delay * 1e9
 set nw_hi = $&ns
 alter @vnw[dc] = $vnw0 - $step
-tran 1n 300n 0 0.1n
+tran 1n 500n 0 0.1n
 meas tran delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
 let ns = delay * 1e9
 set nw_lo = $&ns
@@ -37,12 +37,12 @@ alter @vnw[dc] = $vnw0
 
 * p-well forward and reverse about zero bias
 alter @vpw[dc] = $vpw0 + $step
-tran 1n 300n 0 0.1n
+tran 1n 500n 0 0.1n
 meas tran delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
 let ns = delay * 1e9
 set pw_hi = $&ns
 alter @vpw[dc] = $vpw0 - $step
-tran 1n 300n 0 0.1n
+tran 1n 500n 0 0.1n
 meas tran delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
 let ns = delay * 1e9
 set pw_lo = $&ns

@@ -8,8 +8,9 @@ showed, the change made to the design and the testbench or run that covers it.
 The replica cell, its testbench and the deep n-well island are built. The
 replica bench measures ``target_offset_pct``, ``kcpr_nw`` and ``kcpr_pw`` on
 the extracted netlist through ``signoff run signoff/bbgen.toml``. No finding is
-covered by a test or run yet, because each covering run needs a part that is
-not built. The last column names that part.
+covered by its testbench yet, because each covering run needs a part that is
+not built. The last column names that part, and the studies that were run on
+the parts that exist.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +71,7 @@ not built. The last column names that part.
        to the deep n-well when VNW moves, so the ``vpw_floor`` row fails at
        sf.
      - A keeper parks VPW at a 5 mV ladder tap whenever it is below the
-       0.05 V floor and no forward move is wanted.
+       0.05 V floor and no forward move is wanted. R2-1 changed this rule.
      - The loop bench at sf and tt printing ``vpw_min_v`` and
        ``vpw_forward_mv``. Not built yet. The keeper comes with the clamps and
        the run with the whole generator. The island that forms the junction
@@ -121,3 +122,132 @@ not built. The last column names that part.
      - The loop bench's ``power_uw`` over VDD and VDDH. Not built yet. It comes
        with the sensors and the whole generator. The replica cell is built
        with VDDR as its own supply port.
+
+Second round
+------------
+
+The second review of the plan found R2-1 to R2-6 by reading alone. Each case
+was run here as far as the built parts allow: the replica on its extracted
+netlist with ``signoff sim signoff/bbgen.toml replica --corner NAME`` and the
+study decks of ``make study`` (``benches/buffer_headroom.sp`` and
+``benches/replica_sag.sp``). Every case holds for the plan, and the plan
+carries each fix. The parts that the covering runs need are not built, so
+each case stays in ``signoff/pending`` under its ``hilowell:case`` row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - R2-1
+     - blocking
+     - A die with a zero-bias delay 2.5 ns long locks near VPW = 43 mV. A
+       keeper that closes whenever VPW is below 0.05 V and no forward move is
+       wanted pulls it back to 5 mV every few comparisons, so LOCK never
+       rises and VPW ripples by about 38 mV.
+     - The keeper closes at reset and when a P-well reverse move is wanted
+       below 0.02 V (R3-4), and opens at the next P-well forward move.
+     - The control bench with a P-well resting near 30 mV, and the loop case
+       at tt with CLK at 10.2 MHz, which must lock with VPW between 20 mV and
+       50 mV. Not built yet. They come with the control and the whole
+       generator (``hilowell:case:keeper_rest``). No simulation of the built
+       parts shows the case.
+   * - R2-2
+     - major
+     - An fs die locked near VPW = 0.33 V and VNW = 1.75 V sees VDD and VDDR
+       sag by 5%. VPW reaches its 0.37 V clamp, NSLOW blocks every other move
+       and the delay stays long with VNW still reverse-biased.
+     - With the slow well at its forward clamp and the delay long, the fast
+       well moves toward zero bias while VNW is above VDD, flagged by a
+       comparator through the VNW divider.
+     - The control bench case with VPW at its clamp, and the loop case at fs
+       with VDD and VDDR stepped down by 5% after LOCK. Not built yet
+       (``hilowell:case:vdd_step_after_lock``). ``make study`` ran the
+       extracted replica at fs. At the planned lock point the sag lengthens
+       the delay from 101.17 ns to 123.52 ns, which is 22.4 ns rather than
+       the 8 ns of the case. With VPW at 0.37 V and VNW back at VDD the delay
+       is still 104.38 ns. The fix is therefore not enough, and finding H-1
+       below remains open.
+   * - R2-3
+     - blocking
+     - The readback row needs inputs up to 2.5 V with VDDH at 2.97 V at
+       ss_cold, where a pMOS input pair in g5v0d10v5 devices is off.
+     - Complementary nMOS and pMOS input pairs and an output stage that
+       covers 0.05 V to 2.5 V at VDDH = 2.97 V, with the multiplexer node
+       below 16 fF.
+     - The readback bench over 0.05 V to 2.5 V at every corner. Not built
+       yet (``hilowell:case:buffer_input_range``). ``make study`` ran one
+       pfet_g5v0d10v5 and one nfet_g5v0d10v5 of W 10 µm and L 1 µm at ss and
+       −40 °C. For 0.1 µA per µm the pfet needs 1.19 V of source-gate voltage
+       and the nfet 0.89 V of gate voltage. With the pfet's source at 2.97 V
+       and its gate at 2.5 V, and with the nfet's gate at 0.05 V, each
+       carries no more than the 3 pA that gmin leaves, so a single pair is
+       off at either end of the range.
+   * - R2-4
+     - blocking
+     - A 50 ns reset in operation lets the replica edge in flight reach the
+       newly armed PFD, which then pairs every later edge with the wrong
+       period, drives VNW to its reverse clamp and never locks again.
+     - Every reset is stretched inside the block to 20 rising edges of CLK
+       (2 µs) after RESET_N rises.
+     - The pfd bench with a 50 ns reset in operation and the loop case with a
+       50 ns reset after LOCK at tt. Not built yet. They come with the reset
+       stretch and the whole generator (``hilowell:case:short_reset``). The
+       replica bench now runs to 500 ns. The longest extracted delay is
+       310.88 ns at ss_cold (325.6 ns with VNW 50 mV above VDDR), so the
+       stretch flushes the chain at every corner.
+   * - R2-5
+     - major
+     - A negative P-well pump, planned to close row 3 at sf in a later
+       release, needs VPW below 0 V and would fail ``vpw_floor``. Within the
+       allowed range the study finds no balance at sf.
+     - The negative pump is removed from the plan. Row 3 at sf stays pending
+       under the out-of-reach rule, with the gap mapped by the sensor bench,
+       three recorded attempts and the best figure printed. No attempt may
+       lower a sensor's slope against its own well.
+     - The sensor bench's gap over the allowed VNW range at sf, and the loop
+       run at sf. Not built yet (``bbgen:spec:sensor_gap_sf``). They come with
+       the sensors and the whole generator.
+   * - R2-6
+     - major
+     - The readback bench made one conversion per input from a DC solution in
+       which the multiplexer node already sat at the selected source. A SEL
+       change from VNW at 1.88 V to VPW at 0.05 V with 100 fF on that node
+       moves VPW by about 23 mV, and the 5 mV kickback row would still pass.
+     - The readback bench converts a high source and then a low one after a
+       change of SEL, and the reverse, both on 8 pF, and takes the kickback
+       from just before the change to the end of the conversion.
+     - The readback bench. Not built yet
+       (``hilowell:case:sel_change_kickback``). By charge sharing,
+       1.83 V × 0.1 pF / 8.1 pF = 22.6 mV, which confirms the case.
+
+Project findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - H-1
+     - major
+     - At fs a 5% sag of VDD and VDDR after LOCK cannot be absorbed while the
+       fast well stays within 10 mV of VDD. With VPW at its 0.37 V clamp and
+       VNW at VDD the extracted replica takes 104.38 ns, 4.4 ns beyond the
+       target and outside the ±1 ns band, so LOCK cannot return as the R2-2
+       loop case expects. Only a forward move of VNW (about 0.15 V below VDD
+       at 29.5 ns/V) would bring the delay back.
+     - None yet. The plan must choose between a forward VNW move under a
+       sag, which the fast-well rule forbids, and a loop case at fs that
+       expects LOCK low during the sag. The specification's rows run at
+       nominal supplies, so none of them fails.
+     - ``make study`` (``fs_sag_best_delay_ns``). The loop case stays pending
+       under ``hilowell:case:vdd_step_after_lock``.

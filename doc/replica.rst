@@ -108,6 +108,50 @@ command read the delay of a 6.245 um build 0.8 ns longer (100.06 ns against
 99.27 ns), which is most of the 0.9 % that ``target_offset`` allows, and a
 0.02 ns step moved it by less than 0.01 ns.
 
-Only tt is simulated, because the target is defined at tt, 27 °C and zero
-bias. The replica at the other corners is measured by the loop bench, which
-is not built yet.
+``signoff run`` judges ``target_offset`` at tt only, because the target is
+defined at tt, 27 °C and zero bias. The other corners of the specification
+were read with ``signoff sim signoff/bbgen.toml replica --corner NAME`` on
+the extracted netlist, with both wells at zero bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``delay_ns``
+     - ``kcpr_nw`` (ns/V)
+     - ``kcpr_pw`` (ns/V)
+   * - tt
+     - 100.00
+     - 36.5
+     - −35.0
+   * - sf
+     - 107.69
+     - 62.8
+     - −28.4
+   * - fs
+     - 109.20
+     - 25.3
+     - −59.3
+   * - ss
+     - 145.04
+     - 62.9
+     - −63.2
+   * - ff
+     - 73.25
+     - 22.2
+     - −21.5
+   * - ss_cold
+     - 310.88
+     - 287.3
+     - −145.1
+   * - ff_hot
+     - 47.56
+     - 8.9
+     - −12.2
+
+Each simulation runs to 500 ns, so that the slowest corner (ss_cold, 325.6 ns
+with VNW 50 mV above VDDR) gives every delay. At ss_cold the delay is beyond
+the 300 ns over which a tri-state PFD pairs the edges of one period, and the
+generator's middle-tap flag, which is not built yet, must catch it. The
+longest delay is still well inside the reset stretch of 20 CLK periods
+(2 µs), so no edge is left in the chain when the PFD is armed.

@@ -8,7 +8,8 @@ from . import cells, netlist
 def main(directory="build"):
     for path in cells.build(directory):
         print(path)
-    print(netlist.write(f"{directory}/schematics"))
+    for path in netlist.write(f"{directory}/schematics"):
+        print(path)
 
 
 if __name__ == "__main__":

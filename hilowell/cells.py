@@ -1,11 +1,11 @@
-"""The own inverter, the critical-path replica and a set of generator outputs."""
+"""The own inverter and the critical-path replica."""
 
 import os
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from . import devices, tech
+from . import devices, sweep, tech
 from .devices import Canvas
 from .primitives import dnw_island
 from .tech import RULES as R, RuleError
@@ -306,73 +306,13 @@ def replica(layout, params=REPLICA, name="replica", nets=("VNW", "VPW", "VSS")):
     return canvas.cell
 
 
-# one of each kind of drawing that the device generator offers
-MOSFET_SET = (
-    ("nfet_01v8", 1.0, 0.15, 2, "top"),
-    ("nfet_01v8", 0.5, 0.5, 3, "bottom"),
-    ("pfet_01v8", 0.84, 0.15, 2, "top"),
-    ("pfet_01v8", 2.0, 0.25, 1, "bottom"),
-)
-MOSFET_GAP = 2000
-
-
-def mosfets(layout, variants=MOSFET_SET, name="mosfets"):
-    """A row of generator outputs with every terminal on a pin, for DRC and LVS.
-
-    Device i has pins Di (met2), Gi and Si (met1). The nfets sit over a
-    substrate tap SUB, the pfets in one N-well tapped as NW.
-    """
-    canvas = Canvas(layout, name)
-    placed = []
-    cursor = 0
-    for index, (device, w, l, fingers, contact) in enumerate(variants, start=1):
-        mos = devices.mosfet(layout, device, w, l, fingers, gate_contact=contact, metal=True,
-                             name=f"{name}_{index}")
-        box = mos.cell.bbox()
-        gap = MOSFET_GAP
-        if placed and placed[-1][1].device.polarity != mos.device.polarity:
-            gap += R["nwell.2a"] + R["difftap.9"]
-        x = cursor + (gap if placed else 0) - box.left
-        canvas.place(mos.cell, x, 0)
-        placed.append((x, mos, box))
-        cursor = x + box.right
-
-    def shifted(box, x):
-        return (box[0] + x, box[1], box[2] + x, box[3])
-
-    bottom = min(box.bottom for _, _, box in placed)
-    top = max(box.top for _, _, box in placed)
-    tap_y = bottom - 1000 - TAP_HEIGHT
-    for polarity, kind, net in (("n", "ptap", "SUB"), ("p", "ntap", "NW")):
-        group = [(x, mos, box) for x, mos, box in placed if mos.device.polarity == polarity]
-        if not group:
-            continue
-        x0 = group[0][0] + group[0][2].left
-        x1 = group[-1][0] + group[-1][2].right
-        strip = devices.tap(layout, kind, x1 - x0, name=f"{name}_{kind}")
-        canvas.place(strip, x0, tap_y)
-        canvas.pin("met1", net, tap_rail(strip, x0, x1, tap_y))
-        if polarity == "p":
-            margin = R["nwell.1"]
-            canvas.rect("nwell", x0 - margin, tap_y - margin, x1 + margin, top + margin)
-
-    for index, (x, mos, _) in enumerate(placed, start=1):
-        canvas.pin("met2", f"D{index}", shifted(mos.drain_bar, x))
-        canvas.pin("met1", f"G{index}", shifted(mos.gate_metal, x))
-        canvas.pin("met1", f"S{index}", shifted(mos.source_bar, x))
-    return canvas.cell
-
-
-TAP_HEIGHT = 2 * R["licon.7"] + R["licon.1"]
-
-
 def build(directory):
     """Write every cell's GDS into directory/gds."""
     os.makedirs(os.path.join(directory, "gds"), exist_ok=True)
     paths = []
     for cell_name, make in (("inverter", lambda layout: inverter(layout)[0]),
                             ("replica", replica),
-                            ("mosfets", mosfets)):
+                            (sweep.NAME, sweep.sweep)):
         layout = kdb.Layout()
         layout.dbu = tech.DBU
         make(layout)

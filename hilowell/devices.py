@@ -197,7 +197,7 @@ def mosfet(layout, device, w, l, fingers=1, gate_contact="top", metal=False, nam
     mos.gate_pad = canvas.rect("li", cuts[0][0] - 85, cy0, cuts[-1][2] + 85, cy0 + cut)
     if metal:
         x0, y0, x1, y1 = mos.gate_pad
-        mcons = contact_row(canvas, x0, y0, x1, y1, "mcon", 0)
+        contact_row(canvas, x0, y0, x1, y1, "mcon", R["m1.4"])
         mos.gate_metal = canvas.rect("met1", x0, y0 - R["m1.5"], x1, y1 + R["m1.5"])
     return mos
 

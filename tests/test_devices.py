@@ -130,6 +130,26 @@ def test_diff_box_size(layout, device, w, l, fingers):
     assert len(mos.gates) == fingers
 
 
+# gate pad of a metal device
+
+@pytest.mark.parametrize("device, w, l, fingers", [
+    ("nfet_01v8", 1.595, 1.425, 2),
+    ("nfet_01v8", 0.445, 1.6, 5),
+    ("pfet_01v8", 3.365, 1.08, 2),
+    ("pfet_01v8", 2.905, 1.04, 2),
+    ("pfet_01v8", 3.77, 1.48, 2),
+    ("nfet_01v8", 0.42, 0.15, 1),
+])
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_gate_pad_mcons_sit_inside_its_met1(layout, device, w, l, fingers, side):
+    mos = devices.mosfet(layout, device, w, l, fingers=fingers, gate_contact=side, metal=True)
+    x0, y0, x1, y1 = mos.gate_metal
+    inner = kdb.Box(x0 + tech.RULES["m1.4"], y0 + tech.RULES["m1.5"], x1 - tech.RULES["m1.4"], y1 - tech.RULES["m1.5"])
+    pad = region_of(mos.cell, "mcon") & kdb.Region(kdb.Box(x0, y0, x1, y1))
+    assert not pad.is_empty()
+    assert (pad - kdb.Region(inner)).is_empty()
+
+
 # MIM unit
 
 def test_mim_at_capm1_passes(layout):

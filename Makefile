@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff sizing study clean
+.PHONY: all test signoff sizing study sensors clean
 
 all: | $(VENV)/installed
 	$(PY) -m hilowell.build build
@@ -37,6 +37,21 @@ study: all
 	done
 	grep -ohE '^[a-z0-9_]+_(v|a|ns) *= *[-+.e0-9]+' $(STUDIES:%=build/study/%.log) | tee build/study/figures.txt
 	test $$(wc -l < build/study/figures.txt) -eq 7
+
+# the sensor datasheet's tables and plots, run by hand: every corner, tt at VDD +-5%, and the fs lock point
+SENSOR_RUNS := tt:tt sf:sf fs:fs ss:ss ff:ff ss_cold:ss_cold ff_hot:ff_hot tt_lo:tt@vdd=1.14 tt_hi:tt@vdd=1.26
+
+sensors: all
+	$(VENV)/bin/pip install -q -e ".[doc]"
+	rm -rf build/sensors
+	for run in $(SENSOR_RUNS); do \
+	    name=$${run%%:*}; spec=$${run#*:}; corner=$${spec%%@*}; at=$${spec#$$corner}; \
+	    signoff sim signoff/bbgen.toml sensors --corner $$corner $${at:+--at $${at#@}} --out build/sensors/$$name \
+	        > build/sensors.$$name.txt 2>&1 & \
+	done; \
+	signoff sim signoff/bbgen.toml lockpoint --corner fs --out build/sensors/fs_lock > build/sensors.fs_lock.txt 2>&1; \
+	wait
+	$(PY) -m hilowell.sensordoc build/sensors doc
 
 clean:
 	rm -rf build

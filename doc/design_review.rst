@@ -5,12 +5,14 @@ The table follows every finding of the *Design review of the generator and
 ADC plan* into the design. Each row gives the failing case that the review
 showed, the change made to the design and the testbench or run that covers it.
 
-The replica cell, its testbench and the deep n-well island are built. The
-replica bench measures ``target_offset_pct``, ``kcpr_nw`` and ``kcpr_pw`` on
-the extracted netlist through ``signoff run signoff/bbgen.toml``. No finding is
-covered by its testbench yet, because each covering run needs a part that is
-not built. The last column names that part, and the studies that were run on
-the parts that exist.
+The replica, the deep n-well island and the two threshold sensors are built.
+The replica bench measures ``target_offset_pct``, ``kcpr_nw`` and
+``kcpr_pw``, and the sensor and lock-point benches measure the sensor delays,
+gaps, slopes, balance loci and the fs lock point, all on the extracted
+netlists through ``signoff run signoff/bbgen.toml`` and ``make sensors``. Most
+findings are not yet covered by their testbench, because the covering run
+needs a part that is not built. The last column names that part, and what the
+built parts have shown.
 
 .. list-table::
    :header-rows: 1
@@ -85,9 +87,13 @@ the parts that exist.
      - Skewed sensing inverters with level restorers. The balance loci at sf
        and fs are mapped before the loop is sized, and the balance point is
        kept at least 50 mV inside both clamps.
-     - The sensor bench at every corner over a grid of VPW and VNW, with the
-       balance locus plotted in the datasheet. Not built yet. It comes with
-       the sensors.
+     - The sensor bench (``benches/sensors.sp``) at every corner over VPW
+       0 V to 0.40 V and VNW 0.80 V to 1.95 V, with the loci plotted in
+       ``doc/sensors.rst`` by ``make sensors``. The sensing gates are a nand
+       and a nor with the launch (finding H-2), and every sensor switches at
+       every grid point of the 27 °C corners. DR-12 replaced the 50 mV
+       margin. The island's fs lock point lies 15 mV inside the P-well clamp
+       and 111 mV inside the N-well clamp (``fs_balance_inside_clamp``).
    * - DR-7
      - blocking
      - The CI table summed to 52 minutes without the fault runs. A
@@ -120,8 +126,8 @@ the parts that exist.
        the replica is excluded.
      - The sensors are supplied from VDD.
      - The loop bench's ``power_uw`` over VDD and VDDH. Not built yet. It comes
-       with the sensors and the whole generator. The replica cell is built
-       with VDDR as its own supply port.
+       with the whole generator. The sensors are built on VDD, which is a
+       port of ``island`` apart from the replica's VDDR.
 
 Second round
 ------------
@@ -210,8 +216,10 @@ each case stays in ``signoff/pending`` under its ``hilowell:case`` row.
        three recorded attempts and the best figure printed. No attempt may
        lower a sensor's slope against its own well.
      - The sensor bench's gap over the allowed VNW range at sf, and the loop
-       run at sf. Not built yet (``bbgen:spec:sensor_gap_sf``). They come with
-       the sensors and the whole generator.
+       run at sf. The sensor bench is built. At the best point inside the
+       limits (VPW = 0 V, VNW = 0.80 V) the gap is 87.3%, the first record of
+       the out-of-reach row. Balance would need VNW = 0.597 V. The loop run
+       comes with the whole generator (``bbgen:spec:sensor_gap_sf``).
    * - R2-6
      - major
      - The readback bench made one conversion per input from a DC solution in
@@ -224,6 +232,214 @@ each case stays in ``signoff/pending`` under its ``hilowell:case`` row.
      - The readback bench. Not built yet
        (``hilowell:case:sel_change_kickback``). By charge sharing,
        1.83 V × 0.1 pF / 8.1 pF = 22.6 mV, which confirms the case.
+   * - DR-10
+     - blocking
+     - The extracted replica takes 311 ns at ss_cold, beyond the 300 ns over
+       which a tri-state PFD pairs the edges of one period. A delay falling
+       through 300 ns reads short, and the loop holds it at 300 ns with LOCK
+       asserted.
+     - A flip-flop samples the replica's middle tap on each falling edge of
+       P. A low tap means a delay between 200 ns and 400 ns, which is treated
+       as long and holds LOCK low.
+     - The pfd bench with a delay of 311 ns and the loop run once at the
+       ss_cold crossing. Not built yet. They come with the PFD and the whole
+       generator (``hilowell:case:false_lock_long_delay``). The replica bench
+       runs to 500 ns and reads 310.88 ns at ss_cold.
+
+Review of the second round's changes
+------------------------------------
+
+R3-1 to R3-5 were found by reading and with small behavioural models of the
+loop and the PFD. None of the parts that they concern is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - R3-1
+     - major
+     - A PFD that slipped at 311 ns keeps the pairing of the period before
+       for any delay from 100 ns to 300 ns. Below 200 ns it reads about
+       300 ns less the delay as short, so the loop hunts near 200 ns.
+     - After a low tap sample the PFD is held in reset and released at the
+       first rising edge of P after a high sample, armed afresh.
+     - The pfd bench with the delay ramped from 311 ns to 100 ns, which must
+       pair the edges of one period below 200 ns. Not built yet
+       (``hilowell:case:pfd_rearm_after_slip``).
+   * - R3-2
+     - blocking
+     - An unweighted pair move at fs shortens the delay by 0.13 ns per ns of
+       sensor pulse and leaves the band, so LOCK comes after 73 to 163
+       comparisons with the gap still 5% to 15%.
+     - The fast well's half of the pair move is weighted by the slope ratio
+       at fs (about 2.4), and a behavioural loop model sizes the control
+       before the loop is built.
+     - The loop model at every corner and the loop run at fs. Not built yet
+       (``hilowell:case:weighted_pair_move``). The plan also chose a sensor
+       delay that caps the pulse above a 10% gap. The built sensors take
+       15.3 ns at the fs lock point, so a 10% gap gives 1.5 ns of pulse, short
+       of the 5 ns cap. They were kept short for the gain of R4-3 and the
+       window at ss, and the loop model must show the balance with them.
+   * - R3-3
+     - major
+     - A 5% sag at fs adds about 8 ns, which VPW alone absorbs unless it sits
+       above 0.235 V, so the case could pass without the VNW-toward-VDD rule.
+     - The case starts from the locked fs state set by .ic with VPW near its
+       clamp, and must show the P-well clamp flag and a VNW move toward VDD.
+     - The loop case at fs with the VDD step. Not built yet
+       (``hilowell:case:vdd_step_after_lock``, and finding H-1).
+   * - R3-4
+     - major
+     - Closing the keeper from 50 mV is a 45 mV reverse step, 2.7 ns at fs
+       and 2.8 ns at ss, which leaves the band on the long side.
+     - The keeper closes only on a P-well reverse move wanted below 0.02 V.
+       Between 0.02 V and 0.05 V the move is blocked and replaced. The up
+       current follows its replica branch only down to 0.05 V.
+     - The control bench and the loop case at tt with CLK at 10.2 MHz. Not
+       built yet (``hilowell:case:keeper_close_step``).
+   * - R3-5
+     - minor
+     - The lock counter was cleared during reset and also counted the 20-edge
+       stretch, so the block would not leave reset or LOCK could rise at
+       release.
+     - The counter counts the stretch and is cleared at its end.
+     - The control bench. Not built yet
+       (``hilowell:case:counter_clear_after_stretch``).
+
+Sensor study
+------------
+
+DR-11 and DR-12 come from a schematic study of a pass-device sensor pair. The
+built sensors differ from the studied ones (finding H-2), and their own bench
+was run at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - DR-11
+     - blocking
+     - The sensing gate works in subthreshold, so the delays span 14 ns to
+       280 ns at 27 °C. The slow sensor at sf and fs, and both at ss, arrive
+       after the falling edge of P, so a comparator that waits for both edges
+       decides nothing.
+     - The comparator decides within a window after each launch, a missing
+       edge marks that sensor slow, and the chains are not cleared before the
+       window ends. R4-1 and DR-13 replaced the reading of no edge at all.
+     - The thcomp bench at the sensors' own delays. Not built yet
+       (``hilowell:case:sensor_window``). The sensor bench runs LAUNCH high
+       for 170 ns of every 200 ns. At the 27 °C corners the fast edge comes
+       within 53.8 ns over the whole grid (``sensor_late_points``), the slow
+       edge up to 269 ns later at sf and ss, and every node is at rest at the
+       next launch (``sensor_clear``).
+   * - DR-12
+     - major
+     - DR-6's 50 mV margin cannot be met. The fs balance point where the delay
+       also locks lies about 25 mV below the P-well clamp in the study.
+     - The loop must settle inside the P-well clamp with its last steps below
+       the margin, shown by the sensor bench and the loop model.
+     - ``benches/lockpoint.sp`` at fs on the island (``fs_balance_inside_clamp``
+       in CI): the lock point is VPW = 0.355 V and VNW = 1.769 V, 15 mV below
+       the P-well clamp, which is finding H-3. The loop model and the loop
+       run at fs are not built yet (``hilowell:case:fs_balance_near_clamp``).
+
+Review of the sensor-study changes
+----------------------------------
+
+R4-1 to R4-5 were found by re-running the study's sensors at −40 °C and at VDD
+−5%, and with a behavioural model of the rule tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - R4-1
+     - blocking
+     - At −40 °C and 1.14 V the sensors take 0.9 us to more than 5 us, so no
+       window holds them, and reading no edge as BALANCED moved both wells
+       forward on a cold fs die.
+     - No edge at all is undecided and holds the last decided state, with no
+       forward move if none was decided since reset. DR-13 withdrew the
+       requirement of sensors above threshold.
+     - The sensor bench at all seven corners and at VDD ±5% (``make
+       sensors``): at ss_cold the sensors take 1.18 us and 2.75 us at zero
+       bias. The thcomp bench's no-edge case is not built yet
+       (``hilowell:case:cold_undecided``).
+   * - R4-2
+     - major
+     - A 49 ns sensor gives at least 2.45 ns of pulse for a 5% gap, and the
+       N-well half weighted by 2.4 passes the 5 ns cap. Capping each half
+       alone undoes the weighting.
+     - The larger half is capped and the smaller half is scaled with it.
+     - The control bench and the loop model at fs. Not built yet
+       (``hilowell:case:weighted_pair_move``). At the fs lock point the built
+       sensor takes 15.3 ns, so a 5% gap gives 0.77 ns and 1.8 ns weighted.
+   * - R4-3
+     - blocking
+     - The threshold state reaches the control one period late. With a gain
+       of about 1.6 per comparison the balance loop is unstable.
+     - The balance gain is held at 0.5 or below, and the loop model includes
+       the latency.
+     - The loop model at every corner and the loop run at fs. Not built yet
+       (``hilowell:case:balance_gain_with_latency``). The lock-point bench
+       prints the sensor delay (15.3 ns) and the gap's slopes (−446%/V on
+       VPW, −125%/V on VNW) at the fs lock point, which the gain needs.
+   * - R4-4
+     - major
+     - At VDD −5% the sensor delay nearly doubles, and so does the gain.
+     - The gain limit holds at VDD ±5%.
+     - The sensor bench at VDD ±5%: at tt the sensors take 34.3 ns and
+       28.0 ns at 1.14 V against 17.9 ns at 1.2 V. The loop model at VDD ±5%
+       is not built yet (``hilowell:case:balance_gain_with_latency``).
+   * - R4-5
+     - major
+     - Weighting the fast well's half made the P-well half heavy under PSLOW
+       at fs after an overshoot, and the delay left the band by 1.4 ns.
+     - The weight is by well: the N-well half is about 2.4 times the P-well
+       half in delay terms.
+     - The control bench and the loop model at fs. Not built yet
+       (``hilowell:case:weighted_pair_move``).
+
+Above-threshold sensor study
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - DR-13
+     - major
+     - Neither studied variant worked above threshold. Low-threshold sensing
+       inverters still took 0.15 us to 7 us at −40 °C, moved the tt gap by
+       −21% and +20% at VDD ±5% and pushed the fs locus onto the P-well clamp.
+     - Near-threshold sensors in ordinary devices, held to the 27 °C loop
+       corners. At the cold crossings the comparator is undecided. The supply
+       dependence of the gap is printed and stated.
+     - The sensor bench at the 27 °C corners in CI (``sensor_late_points``
+       and ``sensor_clear``) and at VDD ±5% by ``make sensors``: the tt gap is
+       +20.1% at 1.14 V and −17.7% at 1.26 V. At ss_cold neither edge comes
+       within 170 ns at most grid points, the undecided state that the
+       thcomp bench must cover (``hilowell:case:cold_undecided``).
 
 Project findings
 ----------------
@@ -251,3 +467,39 @@ Project findings
        nominal supplies, so none of them fails.
      - ``make study`` (``fs_sag_best_delay_ns``). The loop case stays pending
        under ``hilowell:case:vdd_step_after_lock``.
+   * - H-2
+     - major
+     - The plan's sensing cell is a skewed inverter whose weak device fights
+       the sensing device, and a restorer that the falling launch must
+       overpower. In the extracted cells with a 0.42/1 keeper, the nMOS sensor
+       slowed further at fs and the fs balance was found only at VPW =
+       0.40 V, beyond the P-well clamp. Clearing through the chain also took
+       up to 71 ns at sf with VNW at 1.95 V in a schematic run, past the 30 ns
+       between the window's end and the next launch.
+     - The sensing gate is a nand (nMOS) or nor (pMOS) of the pass node and
+       the launch, with no keeper, so the launch clears every node at once
+       and turns the restorer off. The pass devices are widened (0.7 um and
+       1.26 um) to bring the fs locus inside the P-well clamp.
+     - ``sensor_clear`` and ``sensor_late_points`` at the five 27 °C corners
+       and ``fs_balance_inside_clamp`` at fs in ``signoff run``, and the
+       window runs of ``make sensors`` at every corner.
+   * - H-3
+     - major
+     - The island's fs lock point lies 15 mV below the P-well clamp, not the
+       25 mV of DR-12. A last step of 15 mV or more, or a clamp comparator
+       offset of that size, blocks the final balance, and row 3 at fs fails.
+     - None in the sensors, because the locus is set mostly by the devices.
+       The loop's last steps near balance and the clamp comparator's offset
+       must stay below 15 mV.
+     - ``fs_balance_inside_clamp`` (at least 0 mV) in CI. The loop model and
+       the loop run at fs are not built yet
+       (``hilowell:case:fs_balance_near_clamp``).
+   * - H-4
+     - minor
+     - At ff_hot the sensors take 1.4 ns and 0.8 ns, so 5% of the shorter is
+       40 ps, below what a PFD can resolve. At the 27 °C corners the least is
+       0.27 ns (ff).
+     - None. ff_hot is a crossing outside the loop corners, and the
+       comparator there may read a gap of several percent as BALANCED.
+     - ``make sensors`` at ff_hot. The thcomp bench must state the smallest
+       gap that it resolves.

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from . import devices, sweep, tech
+from . import devices, sensors, sweep, tech
 from .devices import Canvas
 from .primitives import dnw_island
 from .tech import RULES as R, RuleError
@@ -190,13 +190,13 @@ STRAPS = ("VSS", "VDDR", "VPW", "VNW")
 RAILS = {"VSS": VSS_RAIL, "VDDR": VDD_RAIL}
 
 
-def replica(layout, params=REPLICA, name="replica", nets=("VNW", "VPW", "VSS")):
+def replica(layout, params=REPLICA, name="replica", nets=("VNW", "VPW", "VSS"), with_sensors=False):
     """The loaded inverter chain in its deep n-well island.
 
     Stages run in rows of params.columns, left to right and back. Rails are
     gathered on met2 straps at the left, and the MIM top plates on a met4
     sheet tied to VSS. The island keeps a band of params.reserve um above the
-    chain for the sensors.
+    chain for the sensors, which with_sensors places there.
     """
     for value, what in ((params.stages, "stage count"), (params.columns, "column count")):
         if not isinstance(value, int) or value < 1:
@@ -299,11 +299,116 @@ def replica(layout, params=REPLICA, name="replica", nets=("VNW", "VPW", "VSS")):
 
     # pins leave the island on met2
     outer = layout.cell(island.cell.cell_index()).bbox()
+    if with_sensors:
+        band = (interior[0], top + 400, interior[2], interior[3])
+        place_sensors(canvas, layout, band, strap_x["VSS"], strap_top, island, outer)
     in_wire = canvas.rect("met2", outer.left - 1000, in_y - m2_half, in_x + m2_half, in_y + m2_half)
     out_wire = canvas.rect("met2", out_x - m2_half, out_y - m2_half, outer.right + 1000, out_y + m2_half)
     canvas.pin("met2", "IN", (in_wire[0], in_wire[1], in_wire[0] + 1000, in_wire[3]))
     canvas.pin("met2", "OUT", (out_wire[2] - 1000, out_wire[1], out_wire[2], out_wire[3]))
     return canvas.cell
+
+
+SENSOR_INSET = 600         # band edge to the first sensor
+SENSOR_GAP = 1400          # between the two sensors, over nwell.2a
+PIN_REACH = 1000           # pins stand this far outside the island
+
+
+def place_sensors(canvas, layout, band, vss_strap, strap_top, island, outer):
+    """Both threshold sensors in the island's band, on VDD, with their rails tied.
+
+    VSS comes up the replica's VSS strap, VPW from the P-well ring on met1,
+    and VNW from the N-well ring and VDD from outside on met2 verticals. The
+    launch and the two outputs leave on met3 over the band.
+    """
+    bx0, by0, bx1, by1 = band
+    x = bx0 + SENSOR_INSET
+    placed = {}
+    for kind in ("n", "p"):
+        rows = sensors.sensor(layout, kind)
+        cx0, cy0, cx1, cy1 = rows.bounds
+        dx, dy = x - cx0, by0 + SENSOR_INSET - cy0
+        if dy + cy1 > by1 or x + cx1 - cx0 > bx1:
+            raise RuleError(f"island: sensor_{kind} does not fit in the band kept above the replica")
+        canvas.place(rows.cell, dx, dy)
+        placed[kind] = (rows, dx, dy)
+        x += cx1 - cx0 + SENSOR_GAP
+
+    def moved(box, dx, dy):
+        return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+
+    top = outer.top + PIN_REACH
+    ring_vpw, width_vpw = island.rings["VPW"]
+    ring_vnw, width_vnw = island.rings["VNW"]
+    m2_half = R["via.1a"] // 2 + R["via.5a"]
+    wires = []
+    for kind, (rows, dx, dy) in placed.items():
+        rails = {net: moved(rows.ports[net][1], dx, dy) for net in ("VSS", "VDD", "VPW", "VNW")}
+
+        # VPW and VSS: the first sensor's rails reach the P-well ring and the
+        # replica's VSS strap, and the second's run on into the first's
+        vpw, vss = rails["VPW"], rails["VSS"]
+        if kind == "n":
+            canvas.rect("met1", ring_vpw[0], vpw[1], vpw[0] + 10, vpw[3])
+            sx0, sx1 = vss_strap
+            if not (vss[0] <= sx0 and sx1 <= vss[2]):
+                raise RuleError("island: the VSS strap misses the sensor's VSS rail")
+            canvas.rect("met2", sx0, strap_top, sx1, vss[3])
+            via1_row(canvas, sx0, vss[1], sx1, vss[3])
+        else:
+            for rail in (vpw, vss):
+                canvas.rect("met1", first_right - 10, rail[1], rail[0] + 10, rail[3])
+        first_right = vss[2]
+
+        # VNW to the N-well ring's top side, VDD out of the island, both on met2
+        xc = rails["VNW"][2] - 1500
+        vnw = rails["VNW"]
+        canvas.rect("met2", xc - 300, vnw[1], xc + 300, ring_vnw[3])
+        via1_row(canvas, xc - 300, vnw[1], xc + 300, vnw[3])
+        via1_row(canvas, xc - 300, ring_vnw[3] - width_vnw, xc + 300, ring_vnw[3])
+        xc -= 1500
+        vdd = rails["VDD"]
+        canvas.rect("met2", xc - 300, vdd[1], xc + 300, top)
+        via1_row(canvas, xc - 300, vdd[1], xc + 300, vdd[3])
+        wires.append(("VDD", (xc - 300, top - PIN_REACH // 2, xc + 300, top)))
+
+        # launch and output on met3 verticals from their tracks
+        launch = moved(rows.tracks["LAUNCH"], dx, dy)
+        out = moved(rows.tracks["OUT"], dx, dy)
+        xl = launch[0] + 400
+        xo = out[2] - 400
+        if xo - xl < 1000:
+            raise RuleError(f"island: sensor_{kind}'s launch and output verticals come too close")
+        for net, track, xc, end in (("LAUNCH", launch, xl, top + PIN_REACH),
+                                    ("SN" if kind == "n" else "SP", out, xo, top)):
+            yc = (track[1] + track[3]) // 2
+            via2_up(canvas, xc, yc, end)
+            wires.append((net, (xc - 165, end - PIN_REACH // 2, xc + 165, end)))
+
+    # one LAUNCH pin joins both sensors above the output pins
+    launches = [box for net, box in wires if net == "LAUNCH"]
+    canvas.rect("met3", launches[0][0], launches[0][1], launches[-1][2], launches[0][3])
+    canvas.pin("met3", "LAUNCH", launches[0])
+    vdds = [box for net, box in wires if net == "VDD"]
+    canvas.rect("met2", vdds[0][0], top - PIN_REACH // 2, vdds[-1][2], top)
+    canvas.pin("met2", "VDD", vdds[0])
+    for net, box in wires:
+        if net in ("SN", "SP"):
+            canvas.pin("met3", net, box)
+
+
+def via2_up(canvas, xc, yc, top):
+    """A via2 on a met2 track and a met3 vertical from it up to y top."""
+    half = R["via2.1a"] // 2
+    canvas.rect("met2", xc - half - R["via2.5"], yc - half - R["via2.4"], xc + half + R["via2.5"], yc + half + R["via2.4"])
+    canvas.rect("via2", xc - half, yc - half, xc + half, yc + half)
+    reach = half + R["m3.4"]
+    canvas.rect("met3", xc - reach, yc - reach, xc + reach, top)
+
+
+def island(layout):
+    """The replica with both threshold sensors in its island."""
+    return replica(layout, name="island", with_sensors=True)
 
 
 def build(directory):
@@ -312,6 +417,9 @@ def build(directory):
     paths = []
     for cell_name, make in (("inverter", lambda layout: inverter(layout)[0]),
                             ("replica", replica),
+                            ("island", island),
+                            ("sensor_n", lambda layout: sensors.sensor(layout, "n")),
+                            ("sensor_p", lambda layout: sensors.sensor(layout, "p")),
                             (sweep.NAME, sweep.sweep)):
         layout = kdb.Layout()
         layout.dbu = tech.DBU

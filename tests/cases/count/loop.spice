@@ -1,0 +1,4 @@
+* a subcircuit that instantiates itself
+.subckt again A Y
+x1 A Y again
+.ends again

@@ -1,0 +1,24 @@
+from pathlib import Path
+
+import pytest
+
+from hilowell import build
+
+CASES = Path(__file__).parent / "cases" / "count"
+
+
+def test_transistors_are_counted_through_instances():
+    counts = build.transistors([CASES / "nested.spice"])
+    assert counts == {"leaf": 2, "middle": 4, "top": 7}
+
+
+def test_a_subcircuit_that_holds_itself_is_refused():
+    with pytest.raises(ValueError, match="instantiates itself"):
+        build.transistors([CASES / "loop.spice"])
+
+
+def test_the_generator_fits_its_budget():
+    counts = build.transistors(sorted(Path("schematics").glob("*.spice")))
+    assert counts["sensor_n"] == 7 and counts["sensor_p"] == 11
+    assert counts["island"] == counts["replica"] + counts["sensor_n"] + counts["sensor_p"]
+    assert sum(counts[name] for name in build.GENERATOR_CELLS) <= build.BUDGET

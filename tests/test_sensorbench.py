@@ -163,22 +163,22 @@ def test_a_crossing_next_to_a_missing_edge_is_not_placed():
                                   "negative_delay", "not_finite", "empty", "no_beyond"])
 def test_bad_bench_output_fails(name):
     with pytest.raises(BenchError):
-        figures((CASES / f"{name}.log").read_text())
+        figures((CASES / f"{name}.txt").read_text())
 
 
 def test_no_zero_bias_edge_fails():
     with pytest.raises(BenchError, match="no edge at zero bias"):
-        figures((CASES / "zero_missing_edge.log").read_text())
+        figures((CASES / "zero_missing_edge.txt").read_text())
 
 
 def test_lockpoint_without_replica_lines_fails():
     with pytest.raises(BenchError, match="replica"):
-        figures((CASES / "lockpoint_no_replica.log").read_text(), "lockpoint")
+        figures((CASES / "lockpoint_no_replica.txt").read_text(), "lockpoint")
 
 
 def test_main_fails_on_a_missing_file_and_a_garbled_one(tmp_path, capsys):
     assert sb.main(["sensors", str(tmp_path / "absent.log")]) == 1
-    assert sb.main(["sensors", str(CASES / "garbled_grid.log")]) == 1
+    assert sb.main(["sensors", str(CASES / "garbled_grid.txt")]) == 1
     assert sb.main([]) == 2
     good = tmp_path / "run.log"
     good.write_text(synthetic())

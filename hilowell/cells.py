@@ -312,6 +312,8 @@ def replica(layout, params=REPLICA, name="replica", nets=("VNW", "VPW", "VSS"), 
 SENSOR_INSET = 600         # band edge to the first sensor
 SENSOR_GAP = 1400          # between the two sensors, over nwell.2a
 PIN_REACH = 1000           # pins stand this far outside the island
+RISER_WIDTH = 600          # met2 from the sensors' VNW and VDD rails
+RISER_STEP = 1500          # between risers, from the sensor's right edge
 
 
 def place_sensors(canvas, layout, band, vss_strap, strap_top, island, outer):
@@ -338,9 +340,9 @@ def place_sensors(canvas, layout, band, vss_strap, strap_top, island, outer):
         return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
 
     top = outer.top + PIN_REACH
-    ring_vpw, width_vpw = island.rings["VPW"]
+    ring_vpw, _ = island.rings["VPW"]
     ring_vnw, width_vnw = island.rings["VNW"]
-    m2_half = R["via.1a"] // 2 + R["via.5a"]
+    half = RISER_WIDTH // 2
     wires = []
     for kind, (rows, dx, dy) in placed.items():
         rails = {net: moved(rows.ports[net][1], dx, dy) for net in ("VSS", "VDD", "VPW", "VNW")}
@@ -361,16 +363,16 @@ def place_sensors(canvas, layout, band, vss_strap, strap_top, island, outer):
         first_right = vss[2]
 
         # VNW to the N-well ring's top side, VDD out of the island, both on met2
-        xc = rails["VNW"][2] - 1500
+        xc = rails["VNW"][2] - RISER_STEP
         vnw = rails["VNW"]
-        canvas.rect("met2", xc - 300, vnw[1], xc + 300, ring_vnw[3])
-        via1_row(canvas, xc - 300, vnw[1], xc + 300, vnw[3])
-        via1_row(canvas, xc - 300, ring_vnw[3] - width_vnw, xc + 300, ring_vnw[3])
-        xc -= 1500
+        canvas.rect("met2", xc - half, vnw[1], xc + half, ring_vnw[3])
+        via1_row(canvas, xc - half, vnw[1], xc + half, vnw[3])
+        via1_row(canvas, xc - half, ring_vnw[3] - width_vnw, xc + half, ring_vnw[3])
+        xc -= RISER_STEP
         vdd = rails["VDD"]
-        canvas.rect("met2", xc - 300, vdd[1], xc + 300, top)
-        via1_row(canvas, xc - 300, vdd[1], xc + 300, vdd[3])
-        wires.append(("VDD", (xc - 300, top - PIN_REACH // 2, xc + 300, top)))
+        canvas.rect("met2", xc - half, vdd[1], xc + half, top)
+        via1_row(canvas, xc - half, vdd[1], xc + half, vdd[3])
+        wires.append(("VDD", (xc - half, top - PIN_REACH // 2, xc + half, top)))
 
         # launch and output on met3 verticals from their tracks
         launch = moved(rows.tracks["LAUNCH"], dx, dy)

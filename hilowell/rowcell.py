@@ -38,7 +38,11 @@ DEVICE_GAP = 2 * (ESCAPE + VERTICAL // 2) - devices.SD_LENGTH + SPACE
 
 @dataclass(frozen=True)
 class Fet:
-    """One transistor of a row cell, named as in the cell's schematic."""
+    """One transistor of a row cell, named as in the cell's schematic.
+
+    The source column is drawn on the left and the drain on the right, so
+    swapping d and s mirrors the device in its row.
+    """
 
     name: str
     device: str
@@ -71,7 +75,7 @@ class RowCell:
 def check(fets, ports):
     names = set()
     for fet in fets:
-        spec = tech.device(fet.device)
+        tech.device(fet.device)
         if fet.name in names:
             raise RuleError(f"row cell: two transistors are named {fet.name}")
         names.add(fet.name)

@@ -59,5 +59,6 @@ def fets(kind):
         pfets.append(Fet("bufp", P, 0.84, 0.15, "OUT", "Z", "VDD"))
     return nfets + pfets
 
+
 def sensor(layout, kind, name=None):
     return row_cell(layout, name or f"sensor_{kind}", fets(kind), PORTS)

@@ -196,3 +196,26 @@ def test_lock_point_delay_and_gap_slopes():
     # near balance the gap is about 100 (ln dn - ln dp): -400 %/V on VPW, -200 %/V on VNW
     assert out["lock_gap_slope_vpw_pct_per_v"] == pytest.approx(-400, rel=0.05)
     assert out["lock_gap_slope_vnw_pct_per_v"] == pytest.approx(-200, rel=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(200.0, 300.0), (300.0, 200.0)])
+def test_slow_edge_max_is_the_greatest_in_either_order(first, second):
+    out = figures(synthetic(override={(0.0, 0.80): (30.0, first), (0.40, 1.95): (5.0, second)}))
+    assert out["slow_edge_max_ns"] == pytest.approx(300.0)
+
+
+@pytest.mark.parametrize("shifts", [(0.2, 0.9), (0.9, 0.2)])
+def test_relaunch_shift_is_the_largest_in_either_period(shifts):
+    second, third = shifts
+    out = figures(synthetic(window=["window 0 0.80 1 30 6 0", f"window 0 0.80 2 {30 + second} 6 0",
+                                    f"window 0 0.80 3 {30 + third} 6 0"]))
+    assert out["relaunch_shift_ns"] == pytest.approx(0.9)
+
+
+def test_a_second_crossing_on_one_vpw_is_counted():
+    # along VPW 0 the gap is +66.7% but -40% at 1.00 V and 1.20 V, so it
+    # changes sign four times; the first, from 0.95 V, is the locus
+    wobble = {(0.0, 1.00): (20.0, 30.0), (0.0, 1.20): (20.0, 30.0)}
+    out = figures(synthetic(override=wobble, n=lambda vpw: 60.0 if vpw == 0 else 5.0, p=lambda vnw: 30.0))
+    assert out["locus_vnw_v_at_vpw_000mv"] == pytest.approx(0.95 + 0.05 * (200 / 3) / (200 / 3 + 40))
+    assert out["locus_extra_crossings"] == 3

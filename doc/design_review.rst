@@ -110,6 +110,9 @@ built parts have shown.
        internal step read the delay 0.8 ns long. The loop run time on the
        extracted netlist is not measured yet, because the loop is not built.
        The first loop run records the time of each part of ``signoff run``.
+       The sensor benches stop each run once both edges have come, and their
+       runs at tt, sf, fs, ss and ff and the lock-point run at fs took 19 s
+       of the spec group in a 22 s ``signoff run``.
    * - DR-8
      - major
      - With the PFD armed at the second P period, the 273 ns replica edge at
@@ -282,7 +285,8 @@ loop and the PFD. None of the parts that they concern is built yet.
      - The loop model at every corner and the loop run at fs. Not built yet
        (``hilowell:case:weighted_pair_move``). The plan also chose a sensor
        delay that caps the pulse above a 10% gap. The built sensors take
-       15.3 ns at the fs lock point, so a 10% gap gives 1.5 ns of pulse, short
+       15.3 ns at the fs lock point (``benches/lockpoint.sp``), so a 10% gap
+       gives 1.5 ns of pulse, short
        of the 5 ns cap. They were kept short for the gain of R4-3 and the
        window at ss, and the loop model must show the balance with them.
    * - R3-3
@@ -388,7 +392,8 @@ R4-1 to R4-5 were found by re-running the study's sensors at −40 °C and at VD
      - The larger half is capped and the smaller half is scaled with it.
      - The control bench and the loop model at fs. Not built yet
        (``hilowell:case:weighted_pair_move``). At the fs lock point the built
-       sensor takes 15.3 ns, so a 5% gap gives 0.77 ns and 1.8 ns weighted.
+       sensor takes 15.3 ns (``benches/lockpoint.sp``), so a 5% gap gives
+       0.77 ns and 1.8 ns weighted.
    * - R4-3
      - blocking
      - The threshold state reaches the control one period late. With a gain
@@ -471,11 +476,11 @@ Project findings
      - major
      - The plan's sensing cell is a skewed inverter whose weak device fights
        the sensing device, and a restorer that the falling launch must
-       overpower. In the extracted cells with a 0.42/1 keeper, the nMOS sensor
-       slowed further at fs and the fs balance was found only at VPW =
-       0.40 V, beyond the P-well clamp. Clearing through the chain also took
-       up to 71 ns at sf with VNW at 1.95 V in a schematic run, past the 30 ns
-       between the window's end and the next launch.
+       overpower. With a 0.42/1 keeper, ``signoff sim signoff/bbgen.toml
+       sensors --corner fs`` on the extracted cells found the nMOS sensor
+       slower and the fs balance only at VPW = 0.40 V, beyond the P-well
+       clamp. A restorer that the falling launch must overpower is also what
+       held cells in the wrong state in the plan's studies.
      - The sensing gate is a nand (nMOS) or nor (pMOS) of the pass node and
        the launch, with no keeper, so the launch clears every node at once
        and turns the restorer off. The pass devices are widened (0.7 um and

@@ -88,17 +88,19 @@ precharge device until the launch and by the sensing device once it has
 switched, and in between it is discharged only by the sensing device, which
 is the measurement. A keeper that fights the sensing device makes each sensor
 depend on the other device as well, and it slowed the nMOS sensor further at
-fs. An earlier sizing with such a keeper (W/L 0.42/1) found the fs balance
-only at VPW = 0.40 V, beyond the P-well clamp.
+fs. On an earlier sizing with such a keeper (W/L 0.42/1), ``signoff sim
+signoff/bbgen.toml sensors --corner fs`` found the fs balance only at
+VPW = 0.40 V, beyond the P-well clamp.
 
 The precharge device in each unit clears the sensing node as soon as LAUNCH
 falls, whatever the chain had reached, and that turns the restorer off. A
 restorer can therefore not hold a cell in the wrong state, as restorers of
 W/L 0.42/1 and 0.42/2 did in the plan's studies.
 
-The pass widths set the balance. Scratch runs on the extracted cells along the
-line where the extracted replica takes 100 ns at fs compared pass widths of
-0.42 um to 1.26 um. Wider pass devices keep the sensors less deep in
+The pass widths set the balance. Pass widths of 0.42 um to 1.26 um were
+compared on the extracted cells at fs, at the points where
+``benches/lockpoint.sp`` finds a replica delay of 100 ns, with a scratch deck
+that is not part of the project. Wider pass devices keep the sensors less deep in
 subthreshold and move the fs balance locus toward lower VPW. With a 0.42 um
 pass nfet the locus did not meet that line at any VPW up to 0.40 V. The nfet width
 of 0.7 um matches the two delays at tt and zero bias with the 1.26 um pass

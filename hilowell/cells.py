@@ -1,4 +1,4 @@
-"""The own inverter and the critical-path replica."""
+"""The own inverter, the critical-path replica and the island that holds it with the sensors."""
 
 import os
 from dataclasses import dataclass
@@ -297,11 +297,12 @@ def replica(layout, params=REPLICA, name="replica", nets=("VNW", "VPW", "VSS"), 
         via_stack(canvas, (sx0 + sx1) // 2, row * pitch_y + 3500, top="met4", bottom="met2")
     canvas.rect("met4", sx0, MIM_Y0, x_right, top - R["capm.3"])
 
-    # pins leave the island on met2
     outer = layout.cell(island.cell.cell_index()).bbox()
     if with_sensors:
         band = (interior[0], top + 400, interior[2], interior[3])
         place_sensors(canvas, layout, band, strap_x["VSS"], strap_top, island, outer)
+
+    # pins leave the island on met2
     in_wire = canvas.rect("met2", outer.left - 1000, in_y - m2_half, in_x + m2_half, in_y + m2_half)
     out_wire = canvas.rect("met2", out_x - m2_half, out_y - m2_half, outer.right + 1000, out_y + m2_half)
     canvas.pin("met2", "IN", (in_wire[0], in_wire[1], in_wire[0] + 1000, in_wire[3]))

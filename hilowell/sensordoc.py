@@ -161,24 +161,23 @@ def draw(benches, lock, doc):
         axes.axhline(level, color="grey", linestyle=":")
     axes.set_xlim(0, 0.40)
     axes.set_ylim(0.80, 1.95)
-    axes.set_xlabel("VPW (V)")
-    axes.set_ylabel("VNW (V)")
-    axes.set_title(f"Sensor balance loci ({COMMAND})")
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(doc, "sensors_loci.png"), dpi=100)
-    plt.close(figure)
+    finish(plt, figure, axes, "VPW (V)", "VNW (V)", "Sensor balance loci", os.path.join(doc, "sensors_loci.png"))
 
     figure, axes = plt.subplots(figsize=(6.4, 4.8))
     for vpw, curve in sf_gap_curves(benches["sf"]):
         axes.plot([p[0] for p in curve], [p[1] for p in curve], label=f"VPW {vpw:.2f} V")
     axes.axhspan(-10, 10, color="grey", alpha=0.3, label="row 3, 10%")
-    axes.set_xlabel("VNW (V)")
-    axes.set_ylabel("gap, sensor_n against sensor_p (%)")
-    axes.set_title(f"Sensor gap at sf ({COMMAND})")
+    finish(plt, figure, axes, "VNW (V)", "gap, sensor_n against sensor_p (%)", "Sensor gap at sf",
+           os.path.join(doc, "sensors_gap_sf.png"))
+
+
+def finish(plt, figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(f"{title} ({COMMAND})")
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(os.path.join(doc, "sensors_gap_sf.png"), dpi=100)
+    figure.savefig(path, dpi=100)
     plt.close(figure)
 
 

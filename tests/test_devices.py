@@ -7,13 +7,6 @@ from hilowell import devices, primitives, tech
 from hilowell.tech import RuleError
 
 
-@pytest.fixture
-def layout():
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def box_of(cell, name):
     layer, datatype = tech.LAYERS[name]
     return cell.bbox_per_layer(cell.layout().layer(layer, datatype))

@@ -1,33 +1,12 @@
-import klayout.db as kdb
 import pytest
 
-from hilowell import cells, rowcell, sensors, tech
+from hilowell import cells, sensors, tech
 from hilowell.rowcell import Fet, Terminal, assign_tracks, row_cell
 from hilowell.tech import RuleError
 
+from layout_probe import labels, on_metal
+
 N, P = "nfet_01v8", "pfet_01v8"
-
-
-@pytest.fixture
-def layout():
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
-def labels(cell, metal):
-    layout = cell.layout()
-    found = {}
-    for shape in cell.shapes(layout.layer(*tech.LABELS[metal][0])).each():
-        if shape.is_text():
-            found[shape.text_string] = shape.text_pos
-    return found
-
-
-def on_metal(cell, metal, point):
-    drawn = kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.LAYERS[metal])))
-    probe = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-    return not (drawn & probe).is_empty()
 
 
 def inverter_fets():

@@ -218,15 +218,16 @@ def figures(bench, kind="sensors"):
     first, second = vpws[0], vpws[1] if len(vpws) > 1 else None
     dn_fwd = at(grid, second, vnw0, lambda n, p: n) if second is not None else None
     dn_here = at(grid, first, vnw0, lambda n, p: n)
+    dp_here = at(grid, first, vnw0, lambda n, p: p)
     dp_low = at(grid, first, vnw0 - STEP_V, lambda n, p: p)
     dp_high = at(grid, first, vnw0 + STEP_V, lambda n, p: p)
     if dn_fwd is not None and dn_here is not None:
         out["slope_n_ns_per_v"] = (dn_fwd - dn_here) / (second - first)
         out["slope_n_pct"] = 100.0 * (dn_fwd - dn_here) / dn_here * 0.1 / (second - first)
-    if dp_low is not None and dp_high is not None:
+    if dp_low is not None and dp_high is not None and dp_here is not None:
         out["slope_p_ns_per_v"] = (dp_high - dp_low) / (2 * STEP_V)
         # forward for the N-well is a lower VNW, so its slope is taken per 100 mV down
-        out["slope_p_pct"] = 100.0 * (dp_low - dp_high) / dp0 * 0.1 / (2 * STEP_V)
+        out["slope_p_pct"] = 100.0 * (dp_low - dp_high) / dp_here * 0.1 / (2 * STEP_V)
     gap_fwd = at(grid, second, vnw0, gap_pct) if second is not None else None
     gap_here = at(grid, first, vnw0, gap_pct)
     gap_low = at(grid, first, vnw0 - STEP_V, gap_pct)

@@ -57,13 +57,21 @@ def transistors(paths):
     return counts
 
 
+def generator_transistors(counts, cells=GENERATOR_CELLS):
+    """Transistors of the generator's cells; a cell without a schematic fails."""
+    missing = [name for name in cells if name not in counts]
+    if missing:
+        raise ValueError(f"no schematic defines {', '.join(missing)}")
+    return sum(counts[name] for name in cells)
+
+
 def main(directory="build"):
     for path in cells.build(directory):
         print(path)
     for path in netlist.write(f"{directory}/schematics"):
         print(path)
     counts = transistors(sorted(glob.glob("schematics/*.spice")))
-    used = sum(counts[name] for name in GENERATOR_CELLS)
+    used = generator_transistors(counts)
     print("transistors: " + ", ".join(f"{name} {counts[name]}" for name in sorted(counts)))
     print(f"transistors of the generator beside the replica: {used} of {BUDGET}")
     if used > BUDGET:

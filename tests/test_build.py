@@ -21,4 +21,15 @@ def test_the_generator_fits_its_budget():
     counts = build.transistors(sorted(Path("schematics").glob("*.spice")))
     assert counts["sensor_n"] == 7 and counts["sensor_p"] == 11
     assert counts["island"] == counts["replica"] + counts["sensor_n"] + counts["sensor_p"]
-    assert sum(counts[name] for name in build.GENERATOR_CELLS) <= build.BUDGET
+    assert build.generator_transistors(counts) <= build.BUDGET
+
+
+@pytest.mark.parametrize("extra, over", [(0, False), (1, True)])
+def test_the_budget_holds_500_and_not_501(extra, over):
+    counts = {"a": 300, "b": 200 + extra}
+    assert (build.generator_transistors(counts, ("a", "b")) > build.BUDGET) is over
+
+
+def test_a_generator_cell_without_a_schematic_fails():
+    with pytest.raises(ValueError, match="no schematic defines b"):
+        build.generator_transistors({"a": 3}, ("a", "b"))

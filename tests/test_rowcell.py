@@ -1,6 +1,6 @@
 import pytest
 
-from hilowell import cells, sensors, tech
+from hilowell import cells, rowcell, sensors, tech
 from hilowell.rowcell import Fet, Terminal, assign_tracks, row_cell
 from hilowell.tech import RuleError
 
@@ -37,6 +37,15 @@ def test_nets_apart_share_a_track_and_overlapping_ones_do_not():
     overlapping = assign_tracks([Terminal("A", "n", 0, 0), Terminal("A", "n", 2000, 0),
                                  Terminal("B", "n", 1000, 0), Terminal("B", "n", 3000, 0)])
     assert overlapping["A"] != overlapping["B"]
+
+
+@pytest.mark.parametrize("gap, shared", [(0, True), (-5, False)])
+def test_tracks_are_shared_down_to_the_met2_spacing_and_not_below(gap, shared):
+    # segment ends reach TRACK_END past the end terminals, and m2.2 must lie between them
+    start = 1000 + 2 * rowcell.TRACK_END + tech.RULES["m2.2"] + gap
+    tracks = assign_tracks([Terminal("A", "n", 0, 0), Terminal("A", "n", 1000, 0),
+                            Terminal("B", "n", start, 0), Terminal("B", "n", start + 1000, 0)])
+    assert (tracks["A"] == tracks["B"]) is shared
 
 
 # bad requests

@@ -6,7 +6,8 @@ vnw vnw 0 dc {vdd}
 vpw vpw 0 dc 0
 vlaunch launch 0 pulse(0 {vdd} 5n 100p 100p 30u 60u)
 vin in 0 pulse(0 {vdd} 5n 100p 100p 400n 800n)
-xisland in out vddr vss vnw vpw launch sn sp vdd island
+xisland in out tap vddr vss vnw vpw launch sn sp vdd island
+xload tap tap_n vdd vss inv_1
 .control
 set num_threads=1
 let level = @vdd[dc]

@@ -1,10 +1,12 @@
 replica delay against the reference period, and its slope against each well
 vddr vddr 0 dc {vdd}
+vdd vdd 0 dc {vdd}
 vss vss 0 dc 0
 vnw vnw 0 dc {vdd}
 vpw vpw 0 dc 0
 vin in 0 pulse(0 {vdd} 2n 100p 100p 400n 800n)
-xdut in out vddr vss vnw vpw replica
+xdut in out tap vddr vss vnw vpw replica
+xload tap tap_n vdd vss inv_1
 .control
 set num_threads=1
 set period = 100

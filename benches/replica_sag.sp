@@ -7,7 +7,7 @@ vss vss 0 dc 0
 vnw vnw 0 dc 1.75
 vpw vpw 0 dc 0.33
 vin in 0 pulse(0 1.2 2n 100p 100p 400n 800n)
-xdut in out vddr vss vnw vpw replica
+xdut in out tap vddr vss vnw vpw replica
 .control
 set num_threads=1
 

@@ -5,11 +5,14 @@ The table follows every finding of the *Design review of the generator and
 ADC plan* into the design. Each row gives the failing case that the review
 showed, the change made to the design and the testbench or run that covers it.
 
-The replica, the deep n-well island and the two threshold sensors are built.
-The replica bench measures ``target_offset_pct``, ``kcpr_nw`` and
-``kcpr_pw``, and the sensor and lock-point benches measure the sensor delays,
-gaps, slopes, balance loci and the fs lock point, all on the extracted
-netlists through ``signoff run signoff/bbgen.toml`` and ``make sensors``. Most
+The replica, the deep n-well island, the two threshold sensors and the timing
+logic (divider with the reset stretch, PFD with the middle-tap flag and the
+threshold comparator) are built. The replica bench measures
+``target_offset_pct``, ``kcpr_nw`` and ``kcpr_pw``, the sensor and lock-point
+benches measure the sensor delays, gaps, slopes, balance loci and the fs lock
+point, and the logic, pfd and thcomp benches the logic cells, the pairing of
+the PFD and the comparator's flags, all on the extracted netlists through
+``signoff run signoff/bbgen.toml`` and ``make sensors``. Most
 findings are not yet covered by their testbench, because the covering run
 needs a part that is not built. The last column names that part, and what the
 built parts have shown.
@@ -92,8 +95,8 @@ built parts have shown.
        ``doc/sensors.rst`` by ``make sensors``. The sensing gates are a nand
        and a nor with the launch (finding H-2), and every sensor switches at
        every grid point of the 27 °C corners. DR-12 replaced the 50 mV
-       margin. The island's fs lock point lies 15 mV inside the P-well clamp
-       and 111 mV inside the N-well clamp (``fs_balance_inside_clamp``).
+       margin. The island's fs lock point lies 12.8 mV inside the P-well clamp
+       and 118.3 mV inside the N-well clamp (``fs_balance_inside_clamp``).
    * - DR-7
      - blocking
      - The CI table summed to 52 minutes without the fault runs. A
@@ -112,7 +115,14 @@ built parts have shown.
        The first loop run records the time of each part of ``signoff run``.
        The sensor benches stop each run once both edges have come, and their
        runs at tt, sf, fs, ss and ff and the lock-point run at fs took 19 s
-       of the spec group in a 22 s ``signoff run``.
+       of the spec group in a 22 s ``signoff run``. The pfd bench
+       (``benches/pfd.sp``) runs the extracted divider, PFD and replica with
+       266 logic transistors at a 0.2 ns maximum step, and its 9.14 us run
+       took 127 s at tt and 117 s at ss_cold in a whole ``signoff run``,
+       about 13 s per simulated us. The thcomp bench needs a 0.05 ns step
+       and took about 12 minutes a corner there (finding H-7). A
+       0.3 ns step put up to 0.34 ns of error on its pulse widths at schematic
+       level, so the loop bench must use 0.2 ns too.
    * - DR-8
      - major
      - With the PFD armed at the second P period, the 273 ns replica edge at
@@ -120,9 +130,11 @@ built parts have shown.
        The delay reads 27 ns short and the wells move the wrong way.
      - The PFD is armed at reset release with the replica output low. A
        tri-state PFD then pairs the edges correctly below 300 ns.
-     - A PFD bench with a delay of 2.7 periods, and the loop bench once at the
-       ss_cold crossing. Not built yet. The PFD and reset bring the first and
-       the whole generator the second.
+     - The pfd bench with a delay of 2.7 periods from reset release, and the
+       loop bench once at the ss_cold crossing. The pfd bench reads every
+       comparison at 271 ns to 283 ns long at tt and ss_cold (``pfd_long_270``
+       and ``pfd_arming``), which the middle-tap flag of DR-10 now raises. The
+       loop run comes with the whole generator.
    * - DR-9
      - minor
      - The sensors were on VDDR, so the power row left them out although only
@@ -204,10 +216,13 @@ each case stays in ``signoff/pending`` under its ``hilowell:case`` row.
      - Every reset is stretched inside the block to 20 rising edges of CLK
        (2 µs) after RESET_N rises.
      - The pfd bench with a 50 ns reset in operation and the loop case with a
-       50 ns reset after LOCK at tt. Not built yet. They come with the reset
-       stretch and the whole generator (``hilowell:case:short_reset``). The
-       replica bench now runs to 500 ns. The longest extracted delay is
-       310.88 ns at ss_cold (325.6 ns with VNW 50 mV above VDDR), so the
+       50 ns reset after LOCK at tt. In the pfd bench at tt and ss_cold the
+       stretch lasts exactly 20 rising edges of CLK (``reset_stretch``), P
+       never rises while the internal reset is asserted (``reset_holds_p``)
+       and every comparison after the reset pairs one period
+       (``pfd_reset_rearm``). The loop case comes with the whole generator
+       (``hilowell:case:short_reset``). The replica bench now runs to 500 ns. The longest extracted delay is
+       311.75 ns at ss_cold (326.5 ns with VNW 50 mV above VDDR), so the
        stretch flushes the chain at every corner.
    * - R2-5
      - major
@@ -245,15 +260,18 @@ each case stays in ``signoff/pending`` under its ``hilowell:case`` row.
        P. A low tap means a delay between 200 ns and 400 ns, which is treated
        as long and holds LOCK low.
      - The pfd bench with a delay of 311 ns and the loop run once at the
-       ss_cold crossing. Not built yet. They come with the PFD and the whole
-       generator (``hilowell:case:false_lock_long_delay``). The replica bench
-       runs to 500 ns and reads 310.88 ns at ss_cold.
+       ss_cold crossing. The pfd bench raises FLAG at every comparison at
+       312 ns to 314 ns at tt and ss_cold (``pfd_long_311``) and at no
+       comparison below 200 ns (``pfd_flag``). The loop run comes with the
+       whole generator (``hilowell:case:false_lock_long_delay``). The replica
+       bench runs to 500 ns and reads 311.75 ns at ss_cold with TAP loaded.
 
 Review of the second round's changes
 ------------------------------------
 
 R3-1 to R3-5 were found by reading and with small behavioural models of the
-loop and the PFD. None of the parts that they concern is built yet.
+loop and the PFD. The PFD and the reset stretch are built, and the control
+is not.
 
 .. list-table::
    :header-rows: 1
@@ -272,8 +290,9 @@ loop and the PFD. None of the parts that they concern is built yet.
      - After a low tap sample the PFD is held in reset and released at the
        first rising edge of P after a high sample, armed afresh.
      - The pfd bench with the delay ramped from 311 ns to 100 ns, which must
-       pair the edges of one period below 200 ns. Not built yet
-       (``hilowell:case:pfd_rearm_after_slip``).
+       pair the edges of one period below 200 ns. At tt and ss_cold the
+       comparison at about 189 ns is held idle by the last low sample, and
+       every later one pairs one period (``pfd_ramp_rearm``).
    * - R3-2
      - blocking
      - An unweighted pair move at fs shortens the delay by 0.13 ns per ns of
@@ -285,7 +304,7 @@ loop and the PFD. None of the parts that they concern is built yet.
      - The loop model at every corner and the loop run at fs. Not built yet
        (``hilowell:case:weighted_pair_move``). The plan also chose a sensor
        delay that caps the pulse above a 10% gap. The built sensors take
-       15.3 ns at the fs lock point (``benches/lockpoint.sp``), so a 10% gap
+       15.2 ns at the fs lock point (``benches/lockpoint.sp``), so a 10% gap
        gives 1.5 ns of pulse, short
        of the 5 ns cap. They were kept short for the gain of R4-3 and the
        window at ss, and the loop model must show the balance with them.
@@ -312,8 +331,10 @@ loop and the PFD. None of the parts that they concern is built yet.
        stretch, so the block would not leave reset or LOCK could rise at
        release.
      - The counter counts the stretch and is cleared at its end.
-     - The control bench. Not built yet
-       (``hilowell:case:counter_clear_after_stretch``).
+     - The control bench. The divider's five-bit counter counts the stretch
+       and stops at 20, so it is free for the lock counter once the internal
+       reset is released. The clear at the end of the stretch comes with the
+       control (``hilowell:case:counter_clear_after_stretch``).
 
 Sensor study
 ------------
@@ -340,10 +361,15 @@ was run at every corner.
      - The comparator decides within a window after each launch, a missing
        edge marks that sensor slow, and the chains are not cleared before the
        window ends. R4-1 and DR-13 replaced the reading of no edge at all.
-     - The thcomp bench at the sensors' own delays. Not built yet
-       (``hilowell:case:sensor_window``). The sensor bench runs LAUNCH high
-       for 170 ns of every 200 ns. At the 27 °C corners the fast edge comes
-       within 53.8 ns over the whole grid (``sensor_late_points``), the slow
+     - The thcomp bench at the sensors' own delays. The comparator
+       (``doc/logic.rst``) decides at the fall of LAUNCH, 150 ns after the
+       launch with a 50% CLK. In ``benches/thcomp.sp`` a lone edge from
+       either sensor marks the other slow, and the sensor cells at zero bias
+       give NSLOW at tt (19.5 ns against 18.2 ns), PSLOW at sf, NSLOW at fs
+       and ff and BALANCED at ss, where they lie 6.4% apart and should read
+       PSLOW (``hilowell:miss:thcomp_dead_band_ss``). The sensor bench runs
+       LAUNCH high for 170 ns of every 200 ns. At the 27 °C corners the fast edge comes
+       within 54.0 ns over the whole grid (``sensor_late_points``), the slow
        edge up to 269 ns later at sf and ss, and every node is at rest at the
        next launch (``sensor_clear``).
    * - DR-12
@@ -353,7 +379,7 @@ was run at every corner.
      - The loop must settle inside the P-well clamp with its last steps below
        the margin, shown by the sensor bench and the loop model.
      - ``benches/lockpoint.sp`` at fs on the island (``fs_balance_inside_clamp``
-       in CI): the lock point is VPW = 0.355 V and VNW = 1.769 V, 15 mV below
+       in CI): the lock point is VPW = 0.357 V and VNW = 1.762 V, 12.8 mV below
        the P-well clamp, which is finding H-3. The loop model and the loop
        run at fs are not built yet (``hilowell:case:fs_balance_near_clamp``).
 
@@ -381,7 +407,7 @@ R4-1 to R4-5 were found by re-running the study's sensors at −40 °C and at VD
        forward move if none was decided since reset. DR-13 withdrew the
        requirement of sensors above threshold.
      - The sensor bench at all seven corners and at VDD ±5% (``make
-       sensors``): at ss_cold the sensors take 1.18 us and 2.75 us at zero
+       sensors``): at ss_cold the sensors take 1.18 us and 2.76 us at zero
        bias. The thcomp bench's no-edge case is not built yet
        (``hilowell:case:cold_undecided``).
    * - R4-2
@@ -392,8 +418,8 @@ R4-1 to R4-5 were found by re-running the study's sensors at −40 °C and at VD
      - The larger half is capped and the smaller half is scaled with it.
      - The control bench and the loop model at fs. Not built yet
        (``hilowell:case:weighted_pair_move``). At the fs lock point the built
-       sensor takes 15.3 ns (``benches/lockpoint.sp``), so a 5% gap gives
-       0.77 ns and 1.8 ns weighted.
+       sensor takes 15.2 ns (``benches/lockpoint.sp``), so a 5% gap gives
+       0.76 ns and 1.8 ns weighted.
    * - R4-3
      - blocking
      - The threshold state reaches the control one period late. With a gain
@@ -401,15 +427,17 @@ R4-1 to R4-5 were found by re-running the study's sensors at −40 °C and at VD
      - The balance gain is held at 0.5 or below, and the loop model includes
        the latency.
      - The loop model at every corner and the loop run at fs. Not built yet
-       (``hilowell:case:balance_gain_with_latency``). The lock-point bench
-       prints the sensor delay (15.3 ns) and the gap's slopes (−446%/V on
-       VPW, −125%/V on VNW) at the fs lock point, which the gain needs.
+       (``hilowell:case:balance_gain_with_latency``). The comparator takes its
+       state at the fall of LAUNCH and holds it for the next period, so the
+       control reads the state of the period before. The lock-point bench
+       prints the sensor delay (15.2 ns) and the gap's slopes (−447%/V on
+       VPW, −126%/V on VNW) at the fs lock point, which the gain needs.
    * - R4-4
      - major
      - At VDD −5% the sensor delay nearly doubles, and so does the gain.
      - The gain limit holds at VDD ±5%.
-     - The sensor bench at VDD ±5%: at tt the sensors take 34.3 ns and
-       28.0 ns at 1.14 V against 17.9 ns at 1.2 V. The loop model at VDD ±5%
+     - The sensor bench at VDD ±5%: at tt the sensors take 34.4 ns and
+       28.1 ns at 1.14 V against 18.0 ns at 1.2 V. The loop model at VDD ±5%
        is not built yet (``hilowell:case:balance_gain_with_latency``).
    * - R4-5
      - major
@@ -442,9 +470,12 @@ Above-threshold sensor study
        dependence of the gap is printed and stated.
      - The sensor bench at the 27 °C corners in CI (``sensor_late_points``
        and ``sensor_clear``) and at VDD ±5% by ``make sensors``: the tt gap is
-       +20.1% at 1.14 V and −17.7% at 1.26 V. At ss_cold neither edge comes
-       within 170 ns at most grid points, the undecided state that the
-       thcomp bench must cover (``hilowell:case:cold_undecided``).
+       +20.0% at 1.14 V and −17.7% at 1.26 V. At ss_cold neither edge comes
+       within 170 ns at most grid points. The thcomp bench at ss_cold finds
+       no sensor edge in its three windows and holds the state, with DECIDED
+       low from reset, but a lone ideal edge there reads undecided as well
+       (``hilowell:miss:thcomp_cold_lone_edge``). The loop's cold crossing is
+       not run yet (``hilowell:case:cold_undecided``).
 
 Project findings
 ----------------
@@ -490,21 +521,77 @@ Project findings
        window runs of ``make sensors`` at every corner.
    * - H-3
      - major
-     - The island's fs lock point lies 15 mV below the P-well clamp, not the
-       25 mV of DR-12. A last step of 15 mV or more, or a clamp comparator
+     - The island's fs lock point lies 12.8 mV below the P-well clamp, not the
+       25 mV of DR-12. A last step of 12.8 mV or more, or a clamp comparator
        offset of that size, blocks the final balance, and row 3 at fs fails.
      - None in the sensors, because the locus is set mostly by the devices.
        The loop's last steps near balance and the clamp comparator's offset
-       must stay below 15 mV.
+       must stay below 12.8 mV.
      - ``fs_balance_inside_clamp`` (at least 0 mV) in CI. The loop model and
        the loop run at fs are not built yet
        (``hilowell:case:fs_balance_near_clamp``).
    * - H-4
      - minor
      - At ff_hot the sensors take 1.4 ns and 0.8 ns, so 5% of the shorter is
-       40 ps, below what a PFD can resolve. At the 27 °C corners the least is
+       41 ps, below what a PFD can resolve. At the 27 °C corners the least is
        0.27 ns (ff).
      - None. ff_hot is a crossing outside the loop corners, and the
        comparator there may read a gap of several percent as BALANCED.
      - ``make sensors`` at ff_hot. The thcomp bench must state the smallest
        gap that it resolves.
+   * - H-5
+     - major
+     - The divider, the PFD and the threshold comparator hold 150, 116 and
+       159 transistors, 443 of the 500 that the CI budget allows beside the
+       replica with the sensors, before the control, the pumps, the bias, the
+       clamps and the switches. Each flip-flop takes 22 transistors, and the
+       three blocks hold twelve.
+     - None yet. The control must share the divider's counter, and the
+       remaining parts must fit what is left, or the plan's budget must be
+       changed with a new loop-run time, before more is built.
+     - ``make`` prints the count of every cell and of the generator, and
+       ``tests/test_build.py`` fails above 500.
+   * - H-6
+     - minor
+     - The logic is slow at ss_cold on the extracted netlists. In the first
+       drawing, whose slave was driven from the master's storage node through
+       two transmission gates, P rose 10.5 ns and fell 3.3 ns after CLK at
+       ss_cold. P was high for 98.1 ns at tt and 93.0 ns at ss_cold, and the
+       PFD read 1.3 ns and 3.1 ns away from zero at zero error.
+     - The slave takes the master's buffered node, the clock inverter and
+       the slave's output stage are doubled, the replica edge clocks its
+       flip-flop directly and the fall of P reaches its flip-flop through an
+       inverter of double drive. P is now high for 99.62 ns at tt and
+       98.40 ns at ss_cold, and the PFD reads +0.46 ns and −1.03 ns at zero
+       error. At ss_cold the bench's VDDR is 1.37 V, and its sharper replica
+       edge sets SHORT early (``hilowell:miss:pfd_offset_ss_cold``). A clock-to-Q deck on the extracted flip-flop with 20 fF, which
+       is not part of the project, gave 1.32 ns (Q rising) and 0.98 ns (Q
+       falling) at tt, and 3.75 ns and 2.31 ns at ss_cold, in the drawing
+       before the row grew by one track for ``xnor2``. The loop locks the
+       delay to P's high time less that offset.
+     - ``pfd_offset`` (within ±1 ns) at tt, ``pfd_offset_cold`` printed at
+       ss_cold, ``pfd_sign`` at both and ``p_high_ns`` printed by the pfd
+       bench.
+   * - H-7
+     - major
+     - The comparator's dead band is a ratio of two ramps whose windows are
+       cut by gates, so every difference between the gate delays that start
+       and end them is a share of the 5%. On the extracted netlist the first
+       drawing read 6% as BALANCED and lost a lone edge at tt, because the
+       state was taken after the sensors began to clear and V2's window
+       started through a slower gate than the one that ended it. With a
+       6 ns first edge, 5% is 0.3 ns, and the dead band is 0.05% with
+       sensor_n first and 8.6% with sensor_p first at tt. A 0.2 ns time step
+       moved it by several points, so the bench uses 0.05 ns.
+     - The data reach the flip-flops through a MIM-loaded pair, the capture
+       clock has its own inverter, V2's source is switched by a symmetric
+       xnor, each sensor output enters through one inverter, and the V2 unit
+       is sized for 18 ns at tt. At 18 ns the dead band is 4.7% and 5.3% at
+       tt, and 3.0% to 6.1% over the other 27 °C corners. None yet for the
+       spread over corners and delays, nor for the 7% that the inputs add
+       between the tt sensors. The loop bench cannot use a step fine enough
+       for the comparator.
+     - ``thcomp_flags`` and the two threshold rows at tt, and the stretch
+       rows at the other 27 °C corners, in ``signoff run``. The misses are
+       listed as ``hilowell:miss:thcomp_*`` and
+       ``hilowell:miss:sensor_load_gap``.

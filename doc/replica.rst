@@ -24,6 +24,9 @@ Ports
    * - OUT
      - output
      - delayed edge, on met2 at the right of the island
+   * - TAP
+     - output
+     - middle tap, the output of stage 20, on met2 below the island
    * - VDDR
      - supply
      - 1.2 V, the replica's own supply
@@ -76,7 +79,8 @@ Figures
 
 The figures come from ``signoff run signoff/bbgen.toml`` with the bench
 ``benches/replica.sp`` on the extracted netlist, at tt, 27 °C and 1.2 V, with
-VNW at VDDR and VPW at 0 V. The delay runs from IN rising through half of VDDR
+VNW at VDDR and VPW at 0 V, and TAP loaded by one ``inv_1`` as the PFD loads
+it. The delay runs from IN rising through half of VDDR
 to OUT rising through half of VDDR. The slopes are central differences over
 ±50 mV about zero bias, where both device models are inside their stated
 forward-bias range.
@@ -88,17 +92,22 @@ forward-bias range.
      - Value
      - Limit
    * - ``delay_ns``
-     - 100.00 ns
+     - 100.27 ns
      -
    * - ``target_offset_pct``
-     - 0.001 %
+     - 0.273 %
      - at most 0.9 %
    * - ``kcpr_nw``
-     - 36.5 ns/V
+     - 36.7 ns/V
      -
    * - ``kcpr_pw``
-     - −35.0 ns/V
+     - −35.1 ns/V
      -
+
+The tap's wire and its load add 0.27 ns to the 100.00 ns of the replica
+without them. ``make sizing`` fits a MIM side of 6.26 um for 100 ns with the
+load, and the drawn 6.27 um is kept, since the offset is well inside its
+limit.
 
 A positive ``kcpr_nw`` means that lowering VNW (forward bias on the pfets)
 shortens the delay, and a negative ``kcpr_pw`` that raising VPW (forward bias
@@ -121,37 +130,37 @@ the extracted netlist, with both wells at zero bias.
      - ``kcpr_nw`` (ns/V)
      - ``kcpr_pw`` (ns/V)
    * - tt
-     - 100.00
-     - 36.5
-     - −35.0
+     - 100.27
+     - 36.7
+     - −35.1
    * - sf
-     - 107.69
-     - 62.8
-     - −28.4
+     - 108.02
+     - 63.0
+     - −28.5
    * - fs
-     - 109.20
-     - 25.3
-     - −59.3
+     - 109.45
+     - 25.4
+     - −59.4
    * - ss
-     - 145.04
-     - 62.9
-     - −63.2
+     - 145.42
+     - 63.1
+     - −63.3
    * - ff
-     - 73.25
-     - 22.2
+     - 73.45
+     - 22.3
      - −21.5
    * - ss_cold
-     - 310.88
-     - 287.3
-     - −145.1
+     - 311.75
+     - 288.3
+     - −145.4
    * - ff_hot
-     - 47.56
-     - 8.9
-     - −12.2
+     - 47.69
+     - 9.0
+     - −12.3
 
-Each simulation runs to 500 ns, so that the slowest corner (ss_cold, 325.6 ns
+Each simulation runs to 500 ns, so that the slowest corner (ss_cold, 326.5 ns
 with VNW 50 mV above VDDR) gives every delay. At ss_cold the delay is beyond
 the 300 ns over which a tri-state PFD pairs the edges of one period, and the
-generator's middle-tap flag, which is not built yet, must catch it. The
+PFD's middle-tap flag catches it (``doc/logic.rst``). The
 longest delay is still well inside the reset stretch of 20 CLK periods
 (2 µs), so no edge is left in the chain when the PFD is armed.

@@ -121,18 +121,18 @@ The comparator decides within a window after each launch, and LAUNCH stays
 high for 170 ns of every 200 ns period so that the falling edge of P does not
 clear the chains before the window closes. At tt, sf, fs, ss and ff at
 27 °C, over VPW from 0 V to 0.40 V and VNW from 0.80 V to 1.95 V, the faster
-sensor's edge comes within 53.8 ns of the launch at the latest (ss), so the
+sensor's edge comes within 54.0 ns of the launch at the latest (ss), so the
 comparator always has an edge to decide on there. The slower edge comes after
 the window at some points of sf and ss, up to 269 ns. Both chains are back at
 rest 29 ns after LAUNCH falls at every point that the window runs cover, and
 at 27 °C the second and third launches repeat the first within 1.1 ns.
 
-At ss_cold the sensors take 1.18 us (nMOS) and 2.75 us (pMOS) at zero bias.
-At 156 of the 216 grid points neither edge comes within 170 ns, so the
+At ss_cold the sensors take 1.18 us (nMOS) and 2.76 us (pMOS) at zero bias.
+At 157 of the 216 grid points neither edge comes within 170 ns, so the
 comparator is undecided there, and so it is in 9 of the 18 window runs. Only
 points with VPW at 0.30 V or more give an nMOS edge in time, and no pMOS edge
 comes in time anywhere. This is the only run in which a point is undecided. At ff_hot the sensors take 1.4 ns and 0.8 ns, so 5% of
-the shorter one is 40 ps, below what a PFD can resolve. Both runs are
+the shorter one is 41 ps, below what a PFD can resolve. Both runs are
 crossings outside the specification's loop corners.
 
 Figures
@@ -187,15 +187,15 @@ Balance at sf and fs
    island's sensors, the line of a 100 ns replica delay at fs and the clamps,
    from ``make sensors``.
 
-At fs the balance locus meets a replica delay of 100 ns at VPW = 0.355 V and
-VNW = 1.769 V, on the island's sensors and replica in ``benches/lockpoint.sp``.
-That point lies 15 mV below the P-well clamp at 0.37 V and 111 mV below the
+At fs the balance locus meets a replica delay of 100 ns at VPW = 0.357 V and
+VNW = 1.762 V, on the island's sensors and replica in ``benches/lockpoint.sp``.
+That point lies 12.8 mV below the P-well clamp at 0.37 V and 118.3 mV below the
 N-well clamp at 1.88 V. Row 3 at fs can therefore be met inside the limits,
-but the loop's last steps toward balance must stay below 15 mV, not the
+but the loop's last steps toward balance must stay below 12.8 mV, not the
 25 mV that the plan assumed, and the clamp comparator's offset must be
 smaller still, or the P-well clamp blocks the final approach. The behavioural
 loop model and the loop run must show this. The sensor cells alone place the
-fs locus at VNW = 1.759 V for VPW = 0.35 V, and the island at 1.786 V, so the
+fs locus at VNW = 1.760 V for VPW = 0.35 V, and the island at 1.786 V, so the
 two benches agree to 27 mV on that line.
 
 .. figure:: sensors_gap_sf.png
@@ -206,18 +206,18 @@ two benches agree to 27 mV on that line.
 At sf the nfet is the fast device and VPW may not go below 0 V, so only VNW
 can move toward balance. At the best point inside the limits, VPW = 0 V and
 VNW = 0.80 V, the gap is 87.3%. The pMOS sensor would come within 10% of the
-nMOS sensor only at VNW = 0.618 V and balance at 0.597 V, below the 0.80 V
+nMOS sensor only at VNW = 0.619 V and balance at 0.597 V, below the 0.80 V
 limit, where the kit's models are also extrapolated. This is the first record
 of row 3 at sf under the out-of-reach rule.
 
-The gap at zero bias moves with VDD: +20.1% at 1.14 V and −17.7% at 1.26 V on
+The gap at zero bias moves with VDD: +20.0% at 1.14 V and −17.7% at 1.26 V on
 a tt die. At sf and fs the zero-bias gap is beyond 160%, so a 5% change of VDD
 does not change which device reads slow.
 
 The balance loop's gain is the sensor delay times the well step per ns of
 pulse times the gap's slope against the wells. At the fs lock point the sensor
-takes 15.3 ns, so 5% of it is 0.77 ns, and the gap changes by −446%/V on VPW
-and −125%/V on VNW. The gain itself is computed by the loop model, which is
+takes 15.2 ns, so 5% of it is 0.76 ns, and the gap changes by −447%/V on VPW
+and −126%/V on VNW. The gain itself is computed by the loop model, which is
 not built yet.
 
 Not covered

@@ -4,10 +4,10 @@ import glob
 import re
 import sys
 
-from . import cells, netlist
+from . import blocks, cells, logic, netlist
 
 # cells of the generator beside the replica, held to the plan's transistor budget
-GENERATOR_CELLS = ("sensor_n", "sensor_p")
+GENERATOR_CELLS = ("divider", "pfd", "thcomp", "sensor_n", "sensor_p")
 BUDGET = 500
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_")
 
@@ -66,7 +66,7 @@ def generator_transistors(counts, cells=GENERATOR_CELLS):
 
 
 def main(directory="build"):
-    for path in cells.build(directory):
+    for path in cells.build(directory) + logic.build(directory) + blocks.build(directory):
         print(path)
     for path in netlist.write(f"{directory}/schematics"):
         print(path)

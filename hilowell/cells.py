@@ -35,6 +35,11 @@ class Replica:
     mim: float = 6.27           # capm side, um
     reserve: float = 12.0       # island band kept for the sensors, um
 
+    @property
+    def tap(self):
+        """The stage whose output is the TAP port."""
+        return self.stages // 2
+
 
 REPLICA = Replica()
 
@@ -187,6 +192,7 @@ CONNECTOR = 500            # row end to the connector's via
 STRAP_WIDTH = 600
 STRAP_SPACE = 400
 STRAPS = ("VSS", "VDDR", "VPW", "VNW")
+MIDDLE_WIRE = 200          # met2 from the middle tap down between the MIM plates
 RAILS = {"VSS": VSS_RAIL, "VDDR": VDD_RAIL}
 
 
@@ -195,8 +201,9 @@ def replica(layout, params=REPLICA, name="replica", nets=("VNW", "VPW", "VSS"), 
 
     Stages run in rows of params.columns, left to right and back. Rails are
     gathered on met2 straps at the left, and the MIM top plates on a met4
-    sheet tied to VSS. The island keeps a band of params.reserve um above the
-    chain for the sensors, which with_sensors places there.
+    sheet tied to VSS. The middle stage's output leaves at the bottom as
+    TAP. The island keeps a band of params.reserve um above the chain for
+    the sensors, which with_sensors places there.
     """
     for value, what in ((params.stages, "stage count"), (params.columns, "column count")):
         if not isinstance(value, int) or value < 1:
@@ -272,6 +279,20 @@ def replica(layout, params=REPLICA, name="replica", nets=("VNW", "VPW", "VSS"), 
         raise RuleError("replica: the chain must end on the right; use an odd number of rows")
     out_x = row_end(out_end, 1, out_y)
 
+    # middle tap: from its stage's landing pad to the tile edge, which runs in the gap
+    # between the MIM plates of every row, and down out of the island on met2
+    middle_row, order = divmod(params.tap - 1, params.columns)
+    middle_y = middle_row * pitch_y + link_y
+    landing_x = MIM_X0 + (mim.landing[0] + mim.landing[2]) // 2
+    half_wire = MIDDLE_WIRE // 2
+    if middle_row % 2 == 0:
+        pad_x, middle_x = order * pitch_x + landing_x, (order + 1) * pitch_x - EDGE
+    else:
+        column = params.columns - 1 - order
+        pad_x, middle_x = column * pitch_x + pitch_x - 2 * EDGE - landing_x, column * pitch_x - EDGE
+    canvas.rect("met2", min(pad_x, middle_x - half_wire), middle_y - half_wire,
+                max(pad_x, middle_x + half_wire), middle_y + half_wire)
+
     # island around it all, with room for the sensors above the chain
     top = last * pitch_y + MIM_Y0 + mim_nm + R["capm.3"]
     interior = (in_x - m2_half - 400, -1400, out_x + m2_half + 400,
@@ -307,6 +328,9 @@ def replica(layout, params=REPLICA, name="replica", nets=("VNW", "VPW", "VSS"), 
     out_wire = canvas.rect("met2", out_x - m2_half, out_y - m2_half, outer.right + 1000, out_y + m2_half)
     canvas.pin("met2", "IN", (in_wire[0], in_wire[1], in_wire[0] + 1000, in_wire[3]))
     canvas.pin("met2", "OUT", (out_wire[2] - 1000, out_wire[1], out_wire[2], out_wire[3]))
+    tap_wire = canvas.rect("met2", middle_x - half_wire, outer.bottom - 1000,
+                           middle_x + half_wire, middle_y + half_wire)
+    canvas.pin("met2", "TAP", (tap_wire[0], tap_wire[1], tap_wire[2], tap_wire[1] + 1000))
     return canvas.cell
 
 

@@ -1,11 +1,22 @@
 """Transistors, taps and MIM units drawn in klayout.db, in nm."""
 
+import os
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
 from . import tech
 from .tech import RULES as R, RuleError
+
+
+def write_gds(directory, name, draw):
+    """Draw one cell into a fresh layout and write directory/gds/name.gds; returns its path."""
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    draw(layout)
+    path = os.path.join(directory, "gds", f"{name}.gds")
+    layout.write(path, kdb.SaveLayoutOptions())
+    return path
 
 
 class Canvas:

@@ -29,7 +29,7 @@ VERTICAL = 260             # met1 vertical width, which also lands a via1 (via.4
 ESCAPE = 200               # column centre to its vertical
 TRACK = 260                # met2 track width (m2.4 on both sides of via1)
 TRACK_PITCH = 460          # lets verticals from both rows meet tracks in order
-TRACK_END = R["via.1a"] // 2 + R["m2.5"]
+TRACK_END = R["via2.1a"] // 2 + R["via2.5"]   # room for a via2 up from any vertical
 PAD_REACH = R["via.1a"] // 2 + R["via.5a"]
 SPACE = R["m1.2"]
 CHANNEL_MARGIN = 200       # gate pads to the nearest track's via pad
@@ -63,6 +63,17 @@ class Terminal:
     pad: tuple = None      # what draw_pad joins to the vertical
 
 
+@dataclass(frozen=True)
+class Frame:
+    """Heights that cells of one row share, so that they abut."""
+
+    first_track: int
+    tracks: int
+    p_top: int = None      # rows left as the devices need them while None
+    n_top: int = None      # highest nfet diff top
+    p_bottom: int = None   # lowest pfet diff bottom
+
+
 @dataclass
 class RowCell:
     cell: object
@@ -70,6 +81,15 @@ class RowCell:
     tracks: dict           # channel net to its met2 box
     bounds: tuple
     transistors: int
+    frame: Frame = None
+    rails: dict = None     # VDD and VSS to their met1 boxes
+
+
+def envelope(frames):
+    """The smallest frame that holds every one of frames."""
+    return Frame(max(f.first_track for f in frames), max(f.tracks for f in frames),
+                 max(f.p_top for f in frames), max(f.n_top for f in frames),
+                 min(f.p_bottom for f in frames))
 
 
 def check(fets, ports):
@@ -126,8 +146,14 @@ def assign_tracks(terminals):
     return placed
 
 
-def row_cell(layout, name, fets, ports):
-    """Draw fets in two rows and route them; returns a RowCell."""
+def row_cell(layout, name, fets, ports, frame=None, tie_wells=False, stagger=False):
+    """Draw fets in two rows and route them; returns a RowCell.
+
+    A frame fixes the channel and the rows' heights, and a cell that needs
+    more than its frame is refused. With tie_wells the tap strips join the
+    rails in met1, so the wells sit on VDD and VSS. A staggered cell takes
+    more width and never a cycle of tracks.
+    """
     check(fets, ports)
     canvas = Canvas(layout, name)
     rows = {"n": [], "p": []}
@@ -139,15 +165,22 @@ def row_cell(layout, name, fets, ports):
     if not rows["n"] or not rows["p"]:
         raise RuleError(f"row cell {name}: both rows need a transistor")
 
-    # x of every device, each row from the left
+    # x of every device, each row from the left, or one after another in the
+    # order given when staggered, so that no vertical meets the other row's
     origins = {}
     right = 0
-    for row in rows.values():
-        x = 0
-        for fet, mos in row:
-            origins[fet.name] = x
-            x += mos.diff[2] + DEVICE_GAP
-        right = max(right, x)
+    if stagger:
+        drawn = {fet.name: mos for row in rows.values() for fet, mos in row}
+        for fet in fets:
+            origins[fet.name] = right
+            right += drawn[fet.name].diff[2] + DEVICE_GAP
+    else:
+        for row in rows.values():
+            x = 0
+            for fet, mos in row:
+                origins[fet.name] = x
+                x += mos.diff[2] + DEVICE_GAP
+            right = max(right, x)
 
     # terminals in device coordinates; x does not depend on the p row's height
     ends, terminals = [], []
@@ -168,13 +201,24 @@ def row_cell(layout, name, fets, ports):
     n_top = max(mos.w for _, mos in rows["n"])
     gate_top = max(mos.gate_pad[3] + R["m1.5"] for _, mos in rows["n"])
     first_track = tech.snap_up(gate_top + CHANNEL_MARGIN + PAD_REACH)
+    count = max(tracks.values()) + 1
+    if frame is not None:
+        if first_track > frame.first_track or count > frame.tracks:
+            raise RuleError(f"row cell {name}: needs {count} tracks from y {first_track}, "
+                            f"more than its frame's {frame.tracks} from y {frame.first_track}")
+        first_track, count = frame.first_track, frame.tracks
     track_y = {net: first_track + index * TRACK_PITCH for net, index in tracks.items()}
-    last = max(track_y.values())
+    last = first_track + (count - 1) * TRACK_PITCH
 
     # p row: diff tops aligned, gate pads clear of the highest track's via pads
     p_top = tech.snap_up(max(last + PAD_REACH + SPACE - (mos.gate_pad[1] - R["m1.5"]) + mos.w
                              for _, mos in rows["p"]))
     p_bottom = min(p_top - mos.w for _, mos in rows["p"])
+    if frame is not None and frame.p_top is not None:
+        if p_top > frame.p_top or n_top > frame.n_top or p_bottom - (p_top - frame.p_top) < frame.p_bottom:
+            raise RuleError(f"row cell {name}: its devices do not fit the frame's rows")
+        p_top, n_top, p_bottom = frame.p_top, frame.n_top, frame.p_bottom
+    used = Frame(first_track, count, p_top, n_top, p_bottom)
     lift = {fet.name: (0 if polarity == "n" else p_top - mos.w)
             for polarity, row in rows.items() for fet, mos in row}
     for row in rows.values():
@@ -238,6 +282,9 @@ def row_cell(layout, name, fets, ports):
     for net, tap_cell, y in (("VPW", ptap, PTAP_Y), ("VNW", ntap, ntap_y)):
         box = tap_cell.bbox_per_layer(met1)
         boxes[net] = canvas.rect("met1", x0, y + box.bottom, x1, y + box.top)
+    if tie_wells:
+        canvas.rect("met1", x0, boxes["VPW"][3], x1, boxes["VSS"][1])
+        canvas.rect("met1", x0, boxes["VDD"][3], x1, boxes["VNW"][1])
     grow = R["nsd.5a"]
     canvas.rect("nsdm", x0, -grow, x1, n_top + grow)
     canvas.rect("psdm", x0, p_bottom - grow, x1, p_top + grow)
@@ -252,6 +299,8 @@ def row_cell(layout, name, fets, ports):
 
     pins = {}
     for port in ports:
+        if tie_wells and port in WELL_NETS:
+            raise RuleError(f"row cell {name}: the well {port} is tied to its rail and has no pin of its own")
         if port in boxes:
             pins[port] = ("met1", boxes[port])
         elif port in track_boxes:
@@ -259,7 +308,8 @@ def row_cell(layout, name, fets, ports):
         else:
             raise RuleError(f"row cell {name}: port {port} has no rail or track")
         canvas.pin(pins[port][0], port, pins[port][1])
-    return RowCell(canvas.cell, pins, track_boxes, bounds, len(fets))
+    return RowCell(canvas.cell, pins, track_boxes, bounds, len(fets), used,
+                   {"VDD": boxes["VDD"], "VSS": boxes["VSS"]})
 
 
 def terminals_of(fet, mos, x0, row):

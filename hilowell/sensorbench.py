@@ -9,9 +9,10 @@ come within the window.
 """
 
 import math
-import os
 import sys
 from dataclasses import dataclass, field
+
+from .benchio import BenchError, print_figures, read_log
 
 WINDOW_NS = 170.0           # the comparator decides within this of each launch
 GRID_WINDOW_NS = 3000.0
@@ -24,10 +25,6 @@ STEP_V = 0.05
 
 FIELDS = {"supply": 1, "zero": 2, "grid": 4, "beyond": 4, "window": 6, "replica": 3}
 ROW3_PCT = 10.0            # the specification's sensor gap at lock
-
-
-class BenchError(ValueError):
-    """The bench's output is missing, garbled or incomplete."""
 
 
 @dataclass
@@ -354,16 +351,12 @@ def main(argv=None):
         print(f"usage: python -m hilowell.sensorbench {{{'|'.join(NEEDS)}}} [run.log]", file=sys.stderr)
         return 2
     kind = argv[0]
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
-        with open(path) as handle:
-            text = handle.read()
-        values = figures(parse(text, kind), kind)
+        values = figures(parse(read_log(argv, 1), kind), kind)
     except (OSError, BenchError) as error:
         print(f"sensorbench: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(values)
     return 0
 
 

@@ -18,10 +18,11 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = "benches/replica.sp"
 SWEEP = "benches/replica_sweep.sp"
 EXTRACTED = "build/extracted/replica.spice"
+LOAD = "build/extracted/inv_1.spice"       # the pfd's tap input, which the benches hang on TAP
 GDS = "build/gds/replica.gds"
 RUNS = "build/sizing"
 REPORT = "doc/sizing.rst"
-EXTRACT = ["signoff", "extract", "signoff/bbgen.toml", "replica"]
+EXTRACT = ["signoff", "extract", "signoff/bbgen.toml", "replica", "inv_1"]
 
 
 class SizingError(RuntimeError):
@@ -242,11 +243,14 @@ def run_spice(deck, folder, names, include=None):
     if not lines:
         raise SizingError("the deck is empty")
     header = [f".lib {kit_library()} tt\n", ".temp 27\n", ".param vdd=1.2 vddh=3.3\n"]
-    if include is not None:
-        include = Path(include)
-        if not include.is_file():
-            raise SizingError(f"the netlist {include} is missing")
-        header.append(f".include {include.resolve()}\n")
+    if include is None:
+        include = []
+    elif isinstance(include, (str, Path)):
+        include = [include]
+    for path in map(Path, include):
+        if not path.is_file():
+            raise SizingError(f"the netlist {path} is missing")
+        header.append(f".include {path.resolve()}\n")
 
     folder = Path(folder)
     if folder.exists():
@@ -341,8 +345,9 @@ def extract():
         raise SizingError("signoff is not on the PATH") from None
     if result.returncode:
         raise SizingError(f"{' '.join(EXTRACT)} exited with {result.returncode}:\n{result.stdout}")
-    if not path.is_file() or path.stat().st_mtime < started - 1:
-        raise SizingError(f"{' '.join(EXTRACT)} did not write {EXTRACTED}")
+    for written in (path, ROOT / LOAD):
+        if not written.is_file() or written.stat().st_mtime < started - 1:
+            raise SizingError(f"{' '.join(EXTRACT)} did not write {written.relative_to(ROOT)}")
     return path
 
 
@@ -354,6 +359,7 @@ def study():
 
     # every run reads one copy, since the shared netlist may be extracted again meanwhile
     netlist = write_copy(extract().read_text(), runs / "replica.spice")
+    tap_load = write_copy((ROOT / LOAD).read_text(), runs / "inv_1.spice")
     text = netlist.read_text()
     drawn = mim_side(text)
     figures["mim"] = drawn
@@ -364,8 +370,8 @@ def study():
     layout.read(str(gds))
     areas = island_areas(layout)
 
-    sweep = run_deck(ROOT / SWEEP, netlist, runs / "sweep", SWEEP_FIGURES)
-    bench = run_deck(ROOT / BENCH, netlist, runs / "bench", BENCH_FIGURES)
+    sweep = run_deck(ROOT / SWEEP, [netlist, tap_load], runs / "sweep", SWEEP_FIGURES)
+    bench = run_deck(ROOT / BENCH, [netlist, tap_load], runs / "bench", BENCH_FIGURES)
     points = sweep_points(sweep)
     fits = fit_kcpr(points)
     compare(fits, sweep, bench)
@@ -383,12 +389,12 @@ def study():
     # the load probe edits the MIM units in a copy, so its wiring is that of the drawn side
     probe_side = round(drawn * PROBE_SCALE * 1000 / tech.GRID_NM) * tech.GRID_NM / 1000
     probe = run_spice((ROOT / BENCH).read_text(), runs / "mim_probe", BENCH_FIGURES,
-                      include=write_copy(resize_mim(text, probe_side), runs / "mim_probe.spice"))
+                      include=[write_copy(resize_mim(text, probe_side), runs / "mim_probe.spice"), tap_load])
     side = fit_mim_side([(drawn, bench["delay_ns"]), (probe_side, probe["delay_ns"])])
     resized = None
     if side != drawn:
         resized = run_spice((ROOT / BENCH).read_text(), runs / "mim_fit", BENCH_FIGURES,
-                            include=write_copy(resize_mim(text, side), runs / "mim_fit.spice"))
+                            include=[write_copy(resize_mim(text, side), runs / "mim_fit.spice"), tap_load])
     figures["load"] = {"probe_side": probe_side, "probe": probe, "side": side, "resized": resized}
     return figures
 

@@ -1,10 +1,10 @@
 import pytest
 
-from hilowell import cells, tech
+from hilowell import cells, netlist, tech
 from hilowell.cells import Replica
-from hilowell.tech import RuleError
+from hilowell.tech import RULES as R, RuleError
 
-from layout_probe import labels, on_metal
+from layout_probe import cuts, labels, on_metal, piece
 
 
 # inverter
@@ -31,7 +31,7 @@ def test_replica_labels_its_ports_on_metal_in_the_top_cell(layout):
         for port, point in labels(cell, metal).items():
             assert on_metal(cell, metal, point), port
             found[port] = metal
-    assert set(found) == {"IN", "OUT", "VDDR", "VSS", "VNW", "VPW"}
+    assert set(found) == {"IN", "OUT", "TAP", "VDDR", "VSS", "VNW", "VPW"}
 
 
 def test_replica_default_has_40_stages(layout):
@@ -78,3 +78,61 @@ def test_replica_mim_off_grid_fails(layout):
 def test_replica_refuses_a_mim_under_capm1(layout):
     with pytest.raises(RuleError, match=r"capm\.1"):
         cells.replica(layout, Replica(mim=0.995))
+
+
+# middle tap
+
+def landing(params, stage):
+    """Centre of a stage's via stack to its MIM plate, in the replica's frame."""
+    mim_nm = tech.nm(params.mim, "MIM side")
+    pitch_x, pitch_y = cells.stage_pitch(mim_nm)
+    x = cells.MIM_X0 + mim_nm + cells.devices.MIM_VIA2_GAP + R["via2.1a"] // 2
+    row, order = divmod(stage - 1, params.columns)
+    if row % 2:
+        x = (params.columns - 1 - order) * pitch_x + pitch_x - 2 * cells.EDGE - x
+    else:
+        x += order * pitch_x
+    return x, row * pitch_y + sum(cells.LINK) // 2
+
+
+def tap_wire(cell):
+    found = labels(cell, "met2")
+    assert "TAP" in found
+    assert on_metal(cell, "met2", found["TAP"])
+    wire = piece(cell, "met2", found["TAP"])
+    assert wire is not None
+    return found["TAP"], wire
+
+
+@pytest.mark.parametrize("make", [cells.replica, cells.island])
+def test_tap_is_labelled_on_met2_below_the_island(layout, make):
+    cell = make(layout)
+    point, _ = tap_wire(cell)
+    island = layout.cell(f"{cell.name}_island")
+    assert point.y < island.bbox().bottom
+
+
+@pytest.mark.parametrize("params", [Replica(), Replica(stages=12, columns=4), Replica(stages=8, columns=8)])
+def test_tap_wire_lands_on_the_middle_stage_only(layout, params):
+    cell = cells.replica(layout, params)
+    _, wire = tap_wire(cell)
+    assert cuts(cell, "via2", wire) == [landing(params, params.tap)]
+    assert cuts(cell, "via1", wire) == [landing(params, params.tap)]
+
+
+def test_netlist_names_the_stage_20_output_tap():
+    assert cells.REPLICA.tap == 20
+    lines = netlist.replica().splitlines()
+    assert ".subckt replica IN OUT TAP VDDR VSS VNW VPW" in lines
+    stages = {line.split()[0]: line.split() for line in lines if line.startswith("x")}
+    assert stages["x20"][2] == "TAP"
+    assert stages["x21"][1] == "TAP"
+    assert stages["xc20"][2] == "TAP"
+    assert sum(line.split().count("TAP") for line in lines) == 4
+    assert "n20" not in " ".join(lines).split()
+
+
+def test_committed_island_passes_tap_to_the_replica():
+    lines = open("schematics/island.spice").read().splitlines()
+    assert ".subckt island IN OUT TAP VDDR VSS VNW VPW LAUNCH SN SP VDD" in lines
+    assert "xreplica IN OUT TAP VDDR VSS VNW VPW replica" in lines

@@ -100,7 +100,7 @@ def test_the_island_labels_the_sensor_ports_beside_the_replica(layout):
         for port, point in labels(cell, metal).items():
             assert on_metal(cell, metal, point), port
             found[port] = point
-    assert set(found) == {"IN", "OUT", "VDDR", "VSS", "VNW", "VPW", "LAUNCH", "SN", "SP", "VDD"}
+    assert set(found) == {"IN", "OUT", "TAP", "VDDR", "VSS", "VNW", "VPW", "LAUNCH", "SN", "SP", "VDD"}
 
 
 def test_an_unknown_sensor_kind_is_refused(layout):

@@ -315,7 +315,7 @@ def test_well_deck_matches_a_hand_calculation_ngspice(tmp_path):
 
 
 def test_sweep_fit_agrees_with_the_bench_on_a_stub_ngspice(tmp_path):
-    stub = CASES / "stub_replica.spice"
+    stub = [CASES / "stub_replica.spice", ROOT / "schematics" / "inv_1.spice"]
     sweep = sizing.run_deck(ROOT / sizing.SWEEP, stub, tmp_path / "sweep", sizing.SWEEP_FIGURES)
     bench = sizing.run_deck(ROOT / sizing.BENCH, stub, tmp_path / "bench", sizing.BENCH_FIGURES)
     fits = sizing.fit_kcpr(sizing.sweep_points(sweep))

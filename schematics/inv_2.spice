@@ -1,0 +1,5 @@
+* logic inverter, double drive
+.subckt inv_2 A Y VDD VSS
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+.ends inv_2

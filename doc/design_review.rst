@@ -152,8 +152,9 @@ was run here as far as the built parts allow: the replica on its extracted
 netlist with ``signoff sim signoff/bbgen.toml replica --corner NAME`` and the
 study decks of ``make study`` (``benches/buffer_headroom.sp`` and
 ``benches/replica_sag.sp``). Every case holds for the plan, and the plan
-carries each fix. The parts that the covering runs need are not built, so
-each case stays in ``signoff/pending`` under its ``hilowell:case`` row.
+carries each fix. The parts that the covering runs need are not all built,
+so each case stays in ``signoff/pending`` under its ``hilowell:case`` row
+until its run is.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +223,7 @@ each case stays in ``signoff/pending`` under its ``hilowell:case`` row.
        and every comparison after the reset pairs one period
        (``pfd_reset_rearm``). The loop case comes with the whole generator
        (``hilowell:case:short_reset``). The replica bench now runs to 500 ns. The longest extracted delay is
-       311.75 ns at ss_cold (326.5 ns with VNW 50 mV above VDDR), so the
+       311.76 ns at ss_cold (326.5 ns with VNW 50 mV above VDDR), so the
        stretch flushes the chain at every corner.
    * - R2-5
      - major
@@ -264,7 +265,7 @@ each case stays in ``signoff/pending`` under its ``hilowell:case`` row.
        312 ns to 314 ns at tt and ss_cold (``pfd_long_311``) and at no
        comparison below 200 ns (``pfd_flag``). The loop run comes with the
        whole generator (``hilowell:case:false_lock_long_delay``). The replica
-       bench runs to 500 ns and reads 311.75 ns at ss_cold with TAP loaded.
+       bench runs to 500 ns and reads 311.76 ns at ss_cold with TAP loaded.
 
 Review of the second round's changes
 ------------------------------------
@@ -408,8 +409,9 @@ R4-1 to R4-5 were found by re-running the study's sensors at −40 °C and at VD
        requirement of sensors above threshold.
      - The sensor bench at all seven corners and at VDD ±5% (``make
        sensors``): at ss_cold the sensors take 1.18 us and 2.76 us at zero
-       bias. The thcomp bench's no-edge case is not built yet
-       (``hilowell:case:cold_undecided``).
+       bias. In the thcomp bench at every corner a window without an edge
+       holds the state, and from reset DECIDED stays low. The loop's cold
+       crossing is not run yet (``hilowell:case:cold_undecided``).
    * - R4-2
      - major
      - A 49 ns sensor gives at least 2.45 ns of pulse for a 5% gap, and the

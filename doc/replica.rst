@@ -92,10 +92,10 @@ forward-bias range.
      - Value
      - Limit
    * - ``delay_ns``
-     - 100.27 ns
+     - 100.28 ns
      -
    * - ``target_offset_pct``
-     - 0.273 %
+     - 0.277 %
      - at most 0.9 %
    * - ``kcpr_nw``
      - 36.7 ns/V
@@ -104,7 +104,7 @@ forward-bias range.
      - −35.1 ns/V
      -
 
-The tap's wire and its load add 0.27 ns to the 100.00 ns of the replica
+The tap's wire and its load add 0.28 ns to the 100.00 ns of the replica
 without them. ``make sizing`` fits a MIM side of 6.26 um for 100 ns with the
 load, and the drawn 6.27 um is kept, since the offset is well inside its
 limit.
@@ -130,11 +130,11 @@ the extracted netlist, with both wells at zero bias.
      - ``kcpr_nw`` (ns/V)
      - ``kcpr_pw`` (ns/V)
    * - tt
-     - 100.27
+     - 100.28
      - 36.7
      - −35.1
    * - sf
-     - 108.02
+     - 108.03
      - 63.0
      - −28.5
    * - fs
@@ -142,7 +142,7 @@ the extracted netlist, with both wells at zero bias.
      - 25.4
      - −59.4
    * - ss
-     - 145.42
+     - 145.43
      - 63.1
      - −63.3
    * - ff
@@ -150,7 +150,7 @@ the extracted netlist, with both wells at zero bias.
      - 22.3
      - −21.5
    * - ss_cold
-     - 311.75
+     - 311.76
      - 288.3
      - −145.4
    * - ff_hot

@@ -71,3 +71,10 @@ def test_the_ramp_switches_match_the_ramp_pair_of_the_comparator():
                      or words and words[0].startswith("xr"))
     drawn = sorted((tech.device(fet.device).model, fet.w, fet.l) for fet in logic.fets("ramp_switches"))
     assert drawn == written
+
+
+def test_the_flip_flop_needs_its_devices_staggered(layout):
+    with pytest.raises(RuleError, match="cycle"):
+        row_cell(layout, "aligned", logic.fets("dffr"), logic.ports("dffr"), tie_wells=True)
+    cell = row_cell(layout, "staggered", logic.fets("dffr"), logic.ports("dffr"), tie_wells=True, stagger=True)
+    assert cell.transistors == 22

@@ -582,8 +582,9 @@ Project findings
        drawing read 6% as BALANCED and lost a lone edge at tt, because the
        state was taken after the sensors began to clear and V2's window
        started through a slower gate than the one that ended it. With a
-       6 ns first edge, 5% is 0.3 ns, and the dead band is 0.05% with
-       sensor_n first and 8.6% with sensor_p first at tt. A 0.2 ns time step
+       6 ns first edge, 5% is 0.3 ns, and with sensor_n first even equal
+       edges read as not balanced at tt, while with sensor_p first the dead
+       band is 8.6%. A 0.2 ns time step
        moved it by several points, so the bench uses 0.05 ns.
      - The data reach the flip-flops through a MIM-loaded pair, the capture
        clock has its own inverter, V2's source is switched by a symmetric

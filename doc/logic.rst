@@ -302,7 +302,9 @@ edge, so the flip-flops take it before the sensors clear. The V2 unit is
 The figures below are from ``signoff sim signoff/bbgen.toml thcomp --corner
 NAME`` on the extracted netlists. The dead band is found by a bisection of
 seven steps over 0% to 12% of the first edge's delay, with ideal edges, and
-is given with sensor_n first and with sensor_p first.
+is given with sensor_n first and with sensor_p first. A figure below 0.1% means
+that even equal edges read as not balanced, the lowest bracket of the search
+(``threshold_at_search_end`` counts such brackets).
 
 .. list-table::
    :header-rows: 1
@@ -315,43 +317,43 @@ is given with sensor_n first and with sensor_p first.
      - sensor cells (ns) and flag
    * - tt
      - 4.73, 5.30
-     - 0.05, 8.58
+     - <0.1, 8.58
      - 4.36, 4.36
      - 0
      - 19.5, 18.2, NSLOW
    * - sf
      - 3.89, 4.73
-     - 0.05, 7.92
+     - <0.1, 7.92
      - 4.92, 4.92
      - 1
      - 6.3, 56.9, PSLOW
    * - fs
      - 5.30, 5.95
-     - 0.05, 10.17
+     - <0.1, 10.17
      - 3.52, 3.70
      - 1
      - 68.6, 6.3, NSLOW
    * - ss
      - 3.05, 5.02
-     - 0.05, 8.77
+     - <0.1, 8.77
      - 4.83, 5.11
      - 4
      - 50.8, 54.1, BALANCED
    * - ff
      - 5.58, 5.67
-     - 0.05, 7.83
+     - <0.1, 7.83
      - 3.42, 3.42
      - 0
      - 7.7, 5.4, NSLOW
    * - ss_cold
-     - 0.05, 3.70
-     - 0.05, 0.05
+     - <0.1, 3.70
+     - <0.1, <0.1
      - 2.48, 2.11
      - 4
      - no edge, state held
    * - ff_hot
      - 5.95, 6.14
-     - 0.05, 8.39
+     - <0.1, 8.39
      - 3.52, 3.61
      - 1
      - 1.5, 0.9, NSLOW

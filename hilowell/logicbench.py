@@ -4,10 +4,9 @@ Each sample is "sample CELL CASE PIN EXPECTED VOLTS", taken 1 ns before the
 inputs change again, and the deck ends with "samples COUNT".
 """
 
-import math
 import sys
 
-from .benchio import BenchError, read_log
+from .benchio import BenchError, read_log, number as to_number
 
 HIGH = 0.9   # a one is at least this fraction of the supply
 LOW = 0.1    # a zero is at most this fraction
@@ -23,12 +22,7 @@ def parse(text):
         wanted = {"supply": 2, "samples": 2, "sample": 6}[tag]
         if len(words) != wanted:
             raise BenchError(f"line {number}: '{line.strip()}' needs {wanted - 1} fields")
-        try:
-            value = float(words[-1])
-        except ValueError:
-            raise BenchError(f"line {number}: '{line.strip()}' ends in something that is not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"line {number}: '{line.strip()}' holds a value that is not finite")
+        value = to_number(words[-1], number, line.strip())
         if tag == "supply":
             if value <= 0:
                 raise BenchError(f"line {number}: a supply of {value} V")

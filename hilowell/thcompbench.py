@@ -13,6 +13,7 @@ import sys
 from dataclasses import dataclass, field
 
 from .benchio import BenchError, number, print_figures, read_log
+from .thcompdeck import SEARCH_TOP
 
 STATES = {
     "NONE": (0, 0, 0, 0),
@@ -178,6 +179,9 @@ def figures(bench):
     out["threshold_min_pct"] = min(centres.values())
     out["threshold_max_pct"] = max(centres.values())
     out["threshold_resolution_pct"] = max(high - low for low, high in bench.thresholds.values())
+    # a bracket at either end of the search says only that the dead band lies beyond it
+    out["threshold_at_search_end"] = sum(1 for low, high in bench.thresholds.values()
+                                         if low <= 0 or high >= SEARCH_TOP)
     spreads = []
     for delay in sorted({delay for delay, _ in centres}):
         for order in ORDERS:

@@ -170,3 +170,9 @@ def test_main_reads_signoff_dir(tmp_path, monkeypatch, capsys):
 def test_the_committed_deck_is_the_generated_one():
     from hilowell import thcompdeck
     assert open(thcompdeck.DECK).read() == thcompdeck.deck()
+
+
+@pytest.mark.parametrize("low, high, ends", [(0, 0.09375, 1), (0.09375, 0.1875, 0), (11.90625, 12, 1), (11.8125, 11.90625, 0)])
+def test_a_bracket_at_either_end_of_the_search_is_counted(low, high, ends):
+    out = figures(with_thresholds((18, "n", 5.0, 5.1), (6, "n", low, high)))
+    assert out["threshold_at_search_end"] == ends

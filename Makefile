@@ -55,3 +55,49 @@ sensors: all
 
 clean:
 	rm -rf build
+
+# the pfd bench at 0.2 ns and at 0.5 ns, run by hand, and the change of its pulses between the steps;
+# signoff sim fails at ss_cold on pfd_offset, which binds at tt only, so pfdbench judges the logs instead
+PFD_STEPS := build/pfd_steps
+
+.PHONY: pfd-steps
+pfd-steps: all
+	-signoff sim signoff/bbgen.toml pfd --corner tt,ss_cold --out $(PFD_STEPS)/fine -j 2
+	-signoff sim signoff/bbgen.toml pfd --corner tt,ss_cold --at max_step=0.5 --out $(PFD_STEPS)/coarse -j 2
+	for corner in tt ss_cold; do \
+	    fine=$(PFD_STEPS)/fine/spec/pfd/$$corner/run.log; coarse=$(PFD_STEPS)/coarse/spec/pfd/$${corner}_max_step_0.5/run.log; \
+	    $(PY) -m hilowell.pfdbench $$fine > $(PFD_STEPS)/$$corner.fine.txt || exit 1; \
+	    $(PY) -m hilowell.pfdbench $$coarse > $(PFD_STEPS)/$$corner.coarse.txt || exit 1; \
+	    grep -qx 'max_step_ns = 0.5' $(PFD_STEPS)/$$corner.coarse.txt || { echo "$$coarse is not at 0.5 ns" >&2; exit 1; }; \
+	    $(PY) -m hilowell.pfdbench --compare $$fine $$coarse > $(PFD_STEPS)/$$corner.change.txt || exit 1; \
+	    grep ' = ' $(PFD_STEPS)/$$corner.fine.txt | sed "s/^/$$corner 0.2 ns: /"; \
+	    grep ' = ' $(PFD_STEPS)/$$corner.coarse.txt | sed "s/^/$$corner 0.5 ns: /"; \
+	    sed "s/^/$$corner change: /" $(PFD_STEPS)/$$corner.change.txt; \
+	done
+
+# the comparator's dead band at first edges of 6, 18 and 47 ns at every corner, and its cases at the
+# corners outside the loop's, run by hand for the datasheet; the rows bind at tt and 18 ns only, so
+# signoff sim's verdict is not used here and the table fails on a missing or unfinished search
+THCOMP_DEAD_BAND := build/thcomp_dead_band
+THCOMP_CORNERS := tt sf fs ss ff ss_cold ff_hot
+THCOMP_DELAYS := 6 18 47
+comma := ,
+space := $(subst ,, )
+
+.PHONY: thcomp-dead-band
+thcomp-dead-band: all
+	rm -rf $(THCOMP_DEAD_BAND)
+	-signoff sim signoff/bbgen.toml thcomp_search --corner $(subst $(space),$(comma),$(THCOMP_CORNERS)) \
+	    --at delay=$(subst $(space),$(comma),$(THCOMP_DELAYS)) --out $(THCOMP_DEAD_BAND)/search -j 8
+	-signoff sim signoff/bbgen.toml thcomp --corner ss_cold,ff_hot --out $(THCOMP_DEAD_BAND)/cases -j 2
+	-signoff sim signoff/bbgen.toml thcomp_sensors --corner ss_cold,ff_hot --out $(THCOMP_DEAD_BAND)/sensors -j 2
+	$(PY) -m hilowell.thcompbench table doc/thcomp_dead_band.rst \
+	    $(foreach corner,$(THCOMP_CORNERS),$(foreach delay,$(THCOMP_DELAYS),\
+	        $(corner)=$(THCOMP_DEAD_BAND)/search/spec/thcomp_search/$(corner)_delay_$(delay).0/run.log))
+	for corner in ss_cold ff_hot; do \
+	    $(PY) -m hilowell.thcompbench cases $(THCOMP_DEAD_BAND)/cases/spec/thcomp/$$corner/run.log \
+	        > $(THCOMP_DEAD_BAND)/$$corner.txt || exit 1; \
+	    $(PY) -m hilowell.thcompbench sensors $(THCOMP_DEAD_BAND)/sensors/spec/thcomp_sensors/$$corner/run.log \
+	        >> $(THCOMP_DEAD_BAND)/$$corner.txt || exit 1; \
+	    sed "s/^/$$corner: /" $(THCOMP_DEAD_BAND)/$$corner.txt; \
+	done

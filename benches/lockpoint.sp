@@ -8,6 +8,11 @@ vlaunch launch 0 pulse(0 {vdd} 5n 100p 100p 30u 60u)
 vin in 0 pulse(0 {vdd} 5n 100p 100p 400n 800n)
 xisland in out tap vddr vss vnw vpw launch sn sp vdd island
 xload tap tap_n vdd vss inv_1
+
+* the comparator as the generator wires it, outputs open, so that each sensor
+* output carries the comparator's input as its load
+vrn rn 0 dc {vdd}
+xcomp launch sn sp rn nslow pslow balanced decided pulse vdd vss thcomp
 .control
 set num_threads=1
 let level = @vdd[dc]

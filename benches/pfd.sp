@@ -17,6 +17,9 @@ xcal cal cal_out cal_tap vddc vss vnw vpw replica
 xcal_out cal_out cal_out_n vdd vss inv_1
 xcal_tap cal_tap cal_tap_n vdd vss inv_1
 
+* maximum step of the main run in ns; signoff sim --at max_step=0.5 sets another
+.param max_step=0.2
+.csparam max_step={max_step}
 .options bypass=1 klu
 .control
 set num_threads=1
@@ -25,6 +28,9 @@ set supply = $&supply
 let half = supply / 2
 set half = $&half
 echo "supply $supply"
+echo "step $&max_step"
+let step_s = max_step * 1e-9
+set step_s = $&step_s
 
 * times in ns: the clock's first rising edge and its period; RESET_N rises at
 * 10 ns, so RN rises at the 20th edge and P at the 21st
@@ -287,7 +293,7 @@ while round lt 2
     stop when time gt $pause_s
     * at a 0.3 ns step this deck's tt pulse widths were up to 0.34 ns off a
     * 0.1 ns run, in steps that followed the time grid; at 0.2 ns, 0.06 ns
-    tran 1n $stop_s 0 0.2n
+    tran 1n $stop_s 0 $step_s
     delete all
     let nth = reference + 1
     set nth = $&nth

@@ -95,8 +95,9 @@ built parts have shown.
        ``doc/sensors.rst`` by ``make sensors``. The sensing gates are a nand
        and a nor with the launch (finding H-2), and every sensor switches at
        every grid point of the 27 °C corners. DR-12 replaced the 50 mV
-       margin. The island's fs lock point lies 12.8 mV inside the P-well clamp
-       and 118.3 mV inside the N-well clamp (``fs_balance_inside_clamp``).
+       margin. On the loaded lock-point bench the island's fs lock point lies
+       29.3 mV inside the P-well clamp and 176.9 mV inside the N-well clamp
+       (``fs_balance_inside_clamp``).
    * - DR-7
      - blocking
      - The CI table summed to 52 minutes without the fault runs. A
@@ -236,8 +237,9 @@ until its run is.
        lower a sensor's slope against its own well.
      - The sensor bench's gap over the allowed VNW range at sf, and the loop
        run at sf. The sensor bench is built. At the best point inside the
-       limits (VPW = 0 V, VNW = 0.80 V) the gap is 87.3%, the first record of
-       the out-of-reach row. Balance would need VNW = 0.597 V. The loop run
+       limits (VPW = 0 V, VNW = 0.80 V) the gap is 72.6% with the loaded and
+       re-balanced sensors (87.3% in the first record of the out-of-reach
+       row). Balance would need VNW = 0.597 V. The loop run
        comes with the whole generator (``bbgen:spec:sensor_gap_sf``).
    * - R2-6
      - major
@@ -475,9 +477,110 @@ Above-threshold sensor study
        +20.0% at 1.14 V and −17.7% at 1.26 V. At ss_cold neither edge comes
        within 170 ns at most grid points. The thcomp bench at ss_cold finds
        no sensor edge in its three windows and holds the state, with DECIDED
-       low from reset, but a lone ideal edge there reads undecided as well
-       (``hilowell:miss:thcomp_cold_lone_edge``). The loop's cold crossing is
+       low from reset, but on ideal edges there every case after the first
+       reads BALANCED (``hilowell:miss:thcomp_cold_cases``, run by ``make
+       thcomp-dead-band``). The loop's cold crossing is
        not run yet (``hilowell:case:cold_undecided``).
+
+Loop cost and simulation step
+-----------------------------
+
+DR-14 and DR-18 come from the loop-cost study, and R5-1 to R5-5 from the review
+of its changes to the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - DR-14
+     - blocking
+     - A loop run at a 0.2 ns step costs about 17 CPU minutes at 700
+       transistors beside the replica, so the loop cases alone pass CI's
+       budget. The thcomp bench (42 search runs at 0.05 ns with three
+       comparator instances) passed 30 CPU minutes a corner, and CI failed.
+     - CI is held to 120 CPU minutes. The comparator is smaller (129
+       transistors, 159 before) and is simulated correctly at 0.5 ns. The
+       thcomp bench is split into three decks of one instance each: the cases
+       on ideal edges, the sensor cells, and the search at tt. The characterising searches moved to ``make
+       thcomp-dead-band``. The generator beside the replica is held to 800
+       transistors.
+     - ``.ci/run`` prints its CPU minutes and fails above 120.
+       ``tests/test_build.py`` checks 800 and 801. The loop runs' CPU minutes
+       come with the loop.
+   * - R5-1
+     - blocking
+     - A loop case capped at 15 comparisons cannot show LOCK returning, and
+       a 10.2 MHz case started from a locked ``.ic`` passes by its starting
+       state.
+     - A case ends 2 comparisons after LOCK returns, at most 40, and the
+       10.2 MHz case starts from reset.
+     - The three loop cases. Not built yet. They come with the whole
+       generator.
+   * - R5-2
+     - blocking
+     - A fs run ending 16 comparisons after LOCK reads rows 3, 5 and 6 while
+       VNW still moves by about 17 mV a comparison.
+     - A run ends 16 comparisons after the later of LOCK and the last pair
+       move, at most 90 comparisons, and rows 3, 5 and 6 come from the last
+       10.
+     - The loop run at fs and the behavioural model. Not built yet
+       (``hilowell:case:run_end_after_balance``).
+   * - R5-3
+     - blocking
+     - The thcomp bench at its fine step cost 12 to more than 30 CPU minutes
+       a corner, against 12 for all block benches together.
+     - The thcomp bench has a line of 5 CPU minutes: the cases on ideal edges
+       and on the sensor cells at tt, sf, fs, ss and ff, whose stretch rows
+       carry every listed miss, and the dead-band search at tt. The searches
+       at 6 ns and 47 ns and at the other corners are run by ``make
+       thcomp-dead-band`` and written to ``doc/thcomp_dead_band.rst``. Only
+       the first five ideal cases run at the fine step, all of them at 0.5 ns,
+       and the sensor cells run in their own deck of three windows.
+     - The thcomp and thcomp_search runs of ``signoff run`` in CI, whose CPU
+       minutes are given with each landing.
+   * - R5-4
+     - major
+     - The error pulses that the loop depends on are as narrow as 0.76 ns,
+       and a check of 0.5 ns against 0.2 ns at tt would see none of them.
+     - Only pulses of fixed width are held to 1.5 ns. The PFD's reset delay
+       runs through a nor, a nand and a nor with tied inputs in place of three
+       inverters, and its reset pulse is 2.5 ns at ff_hot, 4.4 ns at tt and
+       11.7 ns at ss_cold.
+       The comparator's flags are compared between its 0.05 ns step and the
+       loop's 0.5 ns step. The fs loop run is compared at both steps once
+       the loop is built.
+     - ``pfd_reset_delay`` (at least 1.5 ns at ff_hot) in CI, and ``make
+       pfd-steps``, which reads every ``pfd_*`` figure at 0.2 ns and 0.5 ns.
+       ``thcomp_step_agreement`` at tt, fs and ff in CI, and its stretch row
+       at sf and ss, where one case near the edge of the dead band reads
+       differently (``hilowell:miss:thcomp_dead_band_sf``,
+       ``hilowell:miss:thcomp_step_ss``). The fs loop run is not built yet
+       (``hilowell:case:step_agreement_fs``).
+   * - R5-5
+     - major
+     - Sensors balanced under the comparator's load fail ``sensor_balance``
+       on benches that leave their outputs open, and the lock-point bench's
+       fs balance moves by most of the margin to the P-well clamp.
+     - The sensor and lock-point benches load each sensor output with the
+       whole extracted comparator. The pass nfet of sensor_n is 1.12 um, and
+       sensor_n has two more inverters on its output (finding H-9).
+     - ``sensor_balance`` at tt reads 0.06% loaded (18.11 ns and 18.09 ns),
+       and ``fs_balance_inside_clamp`` at fs reads 29.3 mV, at VPW 0.341 V and
+       VNW 1.703 V.
+   * - DR-18
+     - major
+     - At 800 transistors the loop lines of the budget take about 60 CPU
+       minutes, not 40, and R5-4's agreement of 0.1% on the delay is tighter
+       than the shift that the step itself makes.
+     - ss and ff end at 60 comparisons, the loop lines are 47 and 18 CPU
+       minutes, and R5-4's agreement is on what the loop does.
+     - The fs loop run at both steps and the loop runs' CPU minutes in CI.
+       Not built yet.
 
 Project findings
 ----------------
@@ -523,14 +626,15 @@ Project findings
        window runs of ``make sensors`` at every corner.
    * - H-3
      - major
-     - The island's fs lock point lies 12.8 mV below the P-well clamp, not the
-       25 mV of DR-12. A last step of 12.8 mV or more, or a clamp comparator
+     - The island's fs lock point lay 12.8 mV below the P-well clamp, not the
+       25 mV of DR-12. With the sensors loaded by the comparator and
+       re-balanced (R5-5) it lies 29.3 mV below, at VPW 0.341 V. A last step of 12.8 mV or more, or a clamp comparator
        offset of that size, blocks the final balance, and row 3 at fs fails.
      - None in the sensors, because the locus is set mostly by the devices.
        The loop's last steps near balance and the clamp comparator's offset
        must stay below 12.8 mV.
-     - ``fs_balance_inside_clamp`` (at least 0 mV) in CI. The loop model and
-       the loop run at fs are not built yet
+     - ``fs_balance_inside_clamp`` (at least 0 mV) in CI, 29.3 mV. The loop
+       model and the loop run at fs are not built yet
        (``hilowell:case:fs_balance_near_clamp``).
    * - H-4
      - minor
@@ -539,20 +643,22 @@ Project findings
        0.27 ns (ff).
      - None. ff_hot is a crossing outside the loop corners, and the
        comparator there may read a gap of several percent as BALANCED.
-     - ``make sensors`` at ff_hot. The thcomp bench must state the smallest
-       gap that it resolves.
+     - ``make sensors`` at ff_hot. With the loaded sensors the thcomp bench
+       at ff_hot (``make thcomp-dead-band``) reads the cells at 1.66 ns and
+       0.93 ns as NSLOW, and its dead band at 6 ns there is 5.4% to 5.7%.
    * - H-5
      - major
-     - The divider, the PFD and the threshold comparator hold 150, 116 and
-       159 transistors, 443 of the 500 that the CI budget allows beside the
+     - The divider, the PFD and the threshold comparator held 150, 116 and
+       159 transistors, 443 of the 500 that the CI budget allowed beside the
        replica with the sensors, before the control, the pumps, the bias, the
        clamps and the switches. Each flip-flop takes 22 transistors, and the
-       three blocks hold twelve.
-     - None yet. The control must share the divider's counter, and the
-       remaining parts must fit what is left, or the plan's budget must be
-       changed with a new loop-run time, before more is built.
+       three blocks held twelve.
+     - The plan's budget is now 800 (DR-14). The comparator has no
+       flip-flop and 129 transistors, the PFD 122 with its longer reset
+       delay, and each sensor 11, so the generator holds 423 of 800. The
+       control must still share the divider's counter.
      - ``make`` prints the count of every cell and of the generator, and
-       ``tests/test_build.py`` fails above 500.
+       ``tests/test_build.py`` passes at 800 and fails at 801.
    * - H-6
      - minor
      - The logic is slow at ss_cold on the extracted netlists. In the first
@@ -578,23 +684,85 @@ Project findings
      - major
      - The comparator's dead band is a ratio of two ramps whose windows are
        cut by gates, so every difference between the gate delays that start
-       and end them is a share of the 5%. On the extracted netlist the first
-       drawing read 6% as BALANCED and lost a lone edge at tt, because the
-       state was taken after the sensors began to clear and V2's window
-       started through a slower gate than the one that ended it. With a
-       6 ns first edge, 5% is 0.3 ns, and with sensor_n first even equal
-       edges read as not balanced at tt, while with sensor_p first the dead
-       band is 8.6%. A 0.2 ns time step
-       moved it by several points, so the bench uses 0.05 ns.
-     - The data reach the flip-flops through a MIM-loaded pair, the capture
-       clock has its own inverter, V2's source is switched by a symmetric
-       xnor, each sensor output enters through one inverter, and the V2 unit
-       is sized for 18 ns at tt. At 18 ns the dead band is 4.7% and 5.3% at
-       tt, and 3.0% to 6.1% over the other 27 °C corners. None yet for the
-       spread over corners and delays, nor for the 7% that the inputs add
-       between the tt sensors. The loop bench cannot use a step fine enough
-       for the comparator.
-     - ``thcomp_flags`` and the two threshold rows at tt, and the stretch
-       rows at the other 27 °C corners, in ``signoff run``. The misses are
-       listed as ``hilowell:miss:thcomp_*`` and
-       ``hilowell:miss:sensor_load_gap``.
+       and end them is a share of the 5%. The first drawing read 6% as
+       BALANCED and lost a lone edge at tt, spread its dead band from 3.0% to
+       6.1% over the 27 °C corners at 18 ns, and needed a 0.05 ns step,
+       because a 0.2 ns step moved it by several points.
+     - A new drawing (DR-14). The inputs are held by clocked inverters from
+       the end of the window, so the sensors may clear at once. The ramp
+       that starts and the one that stops V2 pass matching gates and two
+       buffers each, the pass nfets are 0.84 um with a dummy of half their
+       width, and the V2 square is 4.45 um. At 18 ns the dead band lies
+       between 4.30% and 5.80% over the 27 °C corners, and the flags at
+       0.5 ns agree with those at 0.05 ns at tt, fs and ff. The spread over
+       delays is not fixed: at 6 ns and 47 ns the dead band leaves the 4% to
+       6% band at most corners.
+     - ``thcomp_flags``, ``thcomp_step_agreement``, ``thcomp_flags_coarse``,
+       ``thcomp_pulse`` and the two threshold rows at tt in CI, with stretch
+       rows at the corners of the listed misses, and ``make
+       thcomp-dead-band`` for 6 ns, 47 ns and the other corners
+       (``hilowell:miss:thcomp_*``).
+   * - H-8
+     - major
+     - With ``.options bypass=1`` ngspice skipped the ramp devices between
+       steps and V2 rose in jumps, not monotonically, which moved the flags.
+     - Both comparator benches set ``bypass=0``. The loop bench must do the
+       same, since it carries the comparator.
+     - ``benches/thcomp.sp`` and ``benches/thcomp_search.sp``. The loop
+       bench is not built yet.
+   * - H-9
+     - major
+     - Loaded by the comparator, sensor_n's output rose from 10% to 90% of
+       VDD in 6.4 ns at tt, since a single inverter followed its slowly
+       falling nand node. The comparator's clocked inverter switched 2.4 ns
+       after that edge's 50% point, against 0.6 ns for sensor_p, so cells
+       1% apart read NSLOW at tt and cells 13.8% apart read BALANCED at ss.
+     - Two more inverters on sensor_n's output, and its pass nfet widened to
+       1.12 um to keep the balance. The edge is 0.53 ns at tt and at most
+       0.96 ns (fs) at the 27 °C corners.
+     - ``sensor_edge`` (at most 1 ns) at the 27 °C corners in CI, and the
+       sensor cells of the thcomp bench, which read BALANCED at tt and the
+       later sensor as slow at sf, fs, ss and ff.
+   * - H-10
+     - major
+     - Near the edge of the dead band the strongarm decides slowly. With V1
+       and V2 near 0.1 V at sf its outputs stall near 0.5 V, where its nfet
+       pair barely conducts, and a difference of 17 mV took more than 20 ns.
+       ``done`` clears the ramps first, and the strongarm then decides on
+       equal inputs or not at all, so within about 0.3% of the edge the
+       flags read no state: the case at 4% with sensor_p first at sf, and
+       the case at 6% with sensor_p first at ss at 0.5 ns. A clear that
+       waits for the decision read the dead band up to 1.5 points apart in
+       the two orders. A two-stage comparator (a pfet input stage into a
+       latch that it releases) resolved 0.2 mV within 0.3 ns to 2 ns at the
+       five corners on its schematic, but its row put 4.2 fF on one
+       first-stage node against 2.8 fF on the other, and it read 8.5% to 12%.
+     - None yet. The comparator needs a decision within a few ns at every
+       corner and a drawing whose two sides see the same capacitance and
+       coupling.
+     - The stretch rows ``thcomp_flags_sf``,
+       ``thcomp_step_agreement_sf_ss`` and ``thcomp_flags_coarse_ss``
+       (``hilowell:miss:thcomp_dead_band_sf``,
+       ``hilowell:miss:thcomp_step_ss``).
+   * - H-11
+     - minor
+     - The dead band follows the window before. After a window with both
+       edges, V1 starts when the held edges clear, about 3 ns after the
+       launch at tt, but after a window without an edge it starts at the
+       launch, so the first decision after reset or after such a window has
+       a dead band of 5.86% and 6.05% at tt against 5.02% and 5.11%, on a
+       search from 0% to 12%.
+     - None yet. The search bench repeats each period, so that the dead band
+       it reports is the one in operation.
+     - ``benches/thcomp_search.sp``, and the case at 4% after the window
+       without an edge from reset in ``benches/thcomp.sp``.
+   * - H-12
+     - major
+     - The comparator draws 6.4 uW at tt on ideal edges, against the about
+       2 uW that the plan's power budget leaves it. The first drawing drew
+       8.9 uW on the same bench.
+     - None yet. By hand, V1's 1.2 pF charged to about 0.2 V from VDD every
+       200 ns takes about 1.4 uW, and the rest is the switching of the gates
+       and their wiring.
+     - ``thcomp_power`` (stretch, at tt) and
+       ``hilowell:miss:thcomp_power``. Row 6 is judged on the loop run.

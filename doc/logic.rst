@@ -56,8 +56,31 @@ channel and row heights that every cell fits.
        when A is below B, and both are held low while CKN is high
      - A B CKN YA YB VDD VSS
      - 11
+   * - ``inv_weak``
+     - slow inverter, nfet and pfet 0.42 um with L = 1 um
+     - A Y VDD VSS
+     - 2
+   * - ``nor2_2``
+     - Y = not (A or B) of double drive, with A and B at both places in the
+       pfet stack
+     - A B Y VDD VSS
+     - 6
+   * - ``aoi21``
+     - Y = not (A and B or C), with A and B at both places in the nfet stack
+     - A B C Y VDD VSS
+     - 8
+   * - ``clkinv``
+     - Y = not A while CK is high (CKN low), held while CK is low
+     - A CK CKN Y VDD VSS
+     - 4
+   * - ``statebit``
+     - a latch of weak inverters, set by A and LN or by B and YB and cleared
+       by B and YA while RN is high, and cleared by RNN
+     - A B LN YA YB RN RNN Q QN VDD VSS
+     - 12
 
-Every device has L = 0.15 um but the comparator's input pair (L = 0.3 um).
+Every device has L = 0.15 um but the slow inverter (L = 1 um) and the
+latch pfets of ``statebit`` (L = 0.3 um).
 The flip-flop is a master latch open while CK is low and a slave latch open
 while CK is high, each a transmission gate into a nand with RN and a clocked
 feedback, so that it is fully static. The slave takes the master's buffered
@@ -140,10 +163,12 @@ PFD
      - internal reset from the divider
    * - LONG
      - output
-     - high from the fall of P to the replica edge when the delay is long
+     - high from the fall of P to the reset, longer than SHORT by the delay
+       error when the delay is long
    * - SHORT
      - output
-     - high from the replica edge to the fall of P when the delay is short
+     - high from the replica edge to the reset, longer than LONG by the delay
+       error when the delay is short
    * - FLAG
      - output
      - the tap was low at the last fall of P, so the delay is between 200 ns
@@ -153,10 +178,17 @@ PFD
      - 1.2 V core supply and ground
 
 The PFD is two flip-flops with D tied to VDD, one clocked by the falling edge
-of P and one by the rising edge of R. Once both are set, a nand and three
-inverters reset both, so the pulse on LONG or SHORT equals the delay error.
-The PFD is released with RN, while P and the replica output are low, so the
-first fall of P is paired with the replica edge launched in the same period.
+of P and one by the rising edge of R. Once both are set, a nand2 and a delay
+of three gates reset both, so both pulses end together and LONG less SHORT
+equals the delay error. Both outputs stay high together for the reset delay,
+which must be at least 1.5 ns, so that a time step of 0.5 ns cannot skip the
+reset. The delay is a nor2, a nand2 and a nor2, each with its inputs tied. The
+reset is asserted through the series pair of each gate and released through
+the parallel pair, so the release stays quick while the assertion is slow. The
+reset delay is shortest at ff_hot, where ``pfd_reset_delay`` binds it, and the
+table below gives it at each corner that was run. The PFD is released with RN,
+while P and the replica output are low, so the first fall of P is paired with
+the replica edge launched in the same period.
 
 A flip-flop samples the inverted tap on each fall of P and raises FLAG when
 the tap is low. A second flip-flop copies FLAG on each rise of P. The PFD is
@@ -181,8 +213,10 @@ reset release, a ramp from 311 ns down to 100 ns, a sweep of delay errors
 from −8 ns to +8 ns about P's high time, and a 50 ns reset in operation.
 ``hilowell.pfdbench`` rebuilds each comparison from the printed edges and
 takes the true delay as the first replica edge after the tap's rise, which is
-unambiguous below 400 ns. The figures below are from ``signoff sim
-signoff/bbgen.toml pfd --corner NAME`` on the extracted netlists.
+unambiguous below 400 ns. The main run's maximum step is the deck's parameter
+``max_step``, 0.2 ns unless ``signoff sim`` sets another with ``--at
+max_step=VALUE``. The figures below are from ``signoff sim signoff/bbgen.toml
+pfd --corner NAME`` on the extracted netlists at 0.2 ns.
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +224,12 @@ signoff/bbgen.toml pfd --corner NAME`` on the extracted netlists.
    * - Figure
      - tt
      - ss_cold
+     - ff
+     - ff_hot
      - Limit
    * - wrong pairings below 190 ns (``wrong_pairing``)
+     - 0
+     - 0
      - 0
      - 0
      - 0
@@ -199,7 +237,11 @@ signoff/bbgen.toml pfd --corner NAME`` on the extracted netlists.
      - 1
      - 1
      - 1
+     - 1
+     - 1
    * - wrong pairings on the ramp (``ramp_wrong_pairing``)
+     - 0
+     - 0
      - 0
      - 0
      - 0
@@ -207,27 +249,41 @@ signoff/bbgen.toml pfd --corner NAME`` on the extracted netlists.
      - 0
      - 0
      - 0
+     - 0
+     - 0
    * - CLK edges of the stretch (``stretch_edges_min``)
+     - 20
+     - 20
      - 20
      - 20
      - at least 20
    * - P high time (``p_high_ns``)
      - 99.62 ns
      - 98.40 ns
+     - 99.70 ns
+     - 99.83 ns
      -
    * - pulse at zero error (``pulse_offset_ns``)
-     - +0.46 ns
+     - +0.45 ns
      - −1.03 ns
+     - +0.69 ns
+     - +0.78 ns
      - within ±1 ns at tt
    * - pulse gain (``pulse_gain``)
-     - 1.012
-     - 1.017
+     - 1.013
+     - 1.018
+     - 1.013
+     - 1.015
      - 0.9 to 1.1
-   * - shortest reset pulse (``reset_pulse_min_ns``)
-     - 2.7 ns
-     - 6.7 ns
-     -
+   * - reset delay, the shortest pulse (``reset_pulse_min_ns``)
+     - 4.40 ns
+     - 11.72 ns
+     - 3.30 ns
+     - 2.52 ns
+     - at least 1.5 ns at ff_hot
    * - dead zone (``dead_zone_ns``)
+     - 0
+     - 0
      - 0
      - 0
      - at most 0.25 ns
@@ -236,14 +292,105 @@ A positive pulse is LONG and a negative one SHORT. The loop locks the replica
 delay to P's high time less the pulse at zero error, so at tt it sits 0.83 ns
 below the reference period. At ss_cold the bench reaches 100 ns with VDDR at
 1.37 V, and the sharper replica edge sets SHORT early, so the pulse at zero
-error is printed there but not bound (``pfd_offset_cold``). P is high for less than one CLK period because
-the flip-flop's output rises later after the clock than it falls. The
-comparison at about 189 ns on the ramp is held idle by the low tap sample
-before it, and every later comparison is paired in one period. In a whole
-``signoff run`` the run took 127 s at tt and 117 s at ss_cold for 9.14 us of
-simulation at a 0.2 ns maximum step, about 13 s per simulated us, and the
-search on the second replica 26 s to 29 s more. A 0.3 ns step put up to
-0.34 ns of error on the pulse widths at schematic level.
+error is printed there but not bound (``pfd_offset_cold``). P is high for less
+than one CLK period because the flip-flop's output rises later after the clock
+than it falls. The comparison at about 189 ns on the ramp is held idle by the
+low tap sample before it, and every later comparison is paired in one period.
+The bench runs at ff_hot for ``pfd_reset_delay`` only, and the other pfd rows
+bind at tt and ss_cold. With three corners run at once, each by its own
+``signoff sim``, the main run took 148 s to 158 s for 9.14 us of simulation
+(``run_s``), and the search on the second replica 32 s to 45 s more
+(``calibration_s``). A 0.3 ns step put up to 0.34 ns of error on the pulse
+widths at schematic level.
+
+``make pfd-steps`` runs the bench at tt and ss_cold at 0.2 ns and at 0.5 ns,
+prints every figure of both, and compares the two runs of each corner with
+``python -m hilowell.pfdbench --compare``, which matches the comparisons one
+by one. ff_hot was run the same way by hand, with ``signoff sim
+signoff/bbgen.toml pfd --corner ff_hot`` with and without ``--at
+max_step=0.5``. At 0.5 ns the main run takes 73 s to 75 s, about half as long.
+Every count of the pfd rows (pairings, arming, FLAG, the stretch, launches in
+reset) is the same at both steps, and the figures that move are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 0.2 ns
+     - tt 0.5 ns
+     - ss_cold 0.2 ns
+     - ss_cold 0.5 ns
+     - ff_hot 0.2 ns
+     - ff_hot 0.5 ns
+   * - pulse at zero error (``pulse_offset_ns``)
+     - +0.45 ns
+     - +0.41 ns
+     - −1.03 ns
+     - −1.10 ns
+     - +0.78 ns
+     - +0.77 ns
+   * - pulse gain (``pulse_gain``)
+     - 1.013
+     - 1.018
+     - 1.018
+     - 1.018
+     - 1.015
+     - 1.013
+   * - error read with the wrong sign (``wrong_sign_max_ns``)
+     - 0.47 ns
+     - 0.21 ns
+     - 0.59 ns
+     - 0.63 ns
+     - 0.44 ns
+     - 0.43 ns
+   * - dead zone (``dead_zone_ns``)
+     - 0
+     - 0.20 ns
+     - 0
+     - 0
+     - 0
+     - 0
+   * - reset delay (``reset_pulse_min_ns``)
+     - 4.40 ns
+     - 4.45 ns
+     - 11.72 ns
+     - 11.58 ns
+     - 2.52 ns
+     - 2.60 ns
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from 0.2 ns to 0.5 ns
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest change of a LONG or SHORT width (``width_change_max_ns``)
+     - 0.37 ns
+     - 0.25 ns
+     - 0.38 ns
+   * - largest change of LONG less SHORT (``pulse_change_max_ns``)
+     - 0.18 ns
+     - 0.24 ns
+     - 0.13 ns
+   * - the same less the change of the delay error
+       (``pulse_less_error_change_max_ns``)
+     - 0.19 ns
+     - 0.14 ns
+     - 0.15 ns
+   * - comparisons read otherwise (``reading_changes``)
+     - 1
+     - 0
+     - 0
+
+The replica delay itself moves with the step, by up to 0.20 ns at ss_cold, and
+by 0.18 ns to 0.19 ns on the comparisons after the reset in operation, which
+is where LONG less SHORT changes most there. The one reading that changes at
+tt is the sweep's point at −0.47 ns, 0.003 ns long at 0.2 ns and 0.04 ns short
+at 0.5 ns, which lies at the PFD's own zero. The dead zone at tt grows to
+0.20 ns, inside its limit. ``pfd_offset_cold`` reads −1.10 ns at ss_cold at
+0.5 ns, past its 1 ns as at 0.2 ns, and every other pfd row holds at 0.5 ns at
+the corners where it binds.
 
 Threshold comparator
 --------------------
@@ -280,93 +427,134 @@ Threshold comparator
 The comparator reads the two sensors in the window that LAUNCH opens. The
 first edge marks its sensor as the fast one, and a sensor whose edge has not
 come when LAUNCH falls is the slow one. The pair reads BALANCED when the
-second edge follows the first by less than 5% of the first edge's delay. At
-the fall of LAUNCH two flip-flops take the state, which holds until the next
-window with an edge, so a window without an edge changes nothing, and from
-reset DECIDED stays low until an edge has come. The state of a window is
-therefore read by the control one period later.
+second edge follows the first by less than 5% of the first edge's delay. The
+state is written after LAUNCH falls and holds until the next window with an
+edge, so a window without an edge changes nothing, and from reset DECIDED
+stays low until an edge has come. The control reads the state of a window one
+period later.
 
-The dead band is a ratio of charges. A pfet charges V1 on twenty MIM units
-from the launch to the first edge, and an identical pfet charges V2 on one
-unit from the first edge to the second. V2 passes V1 when the difference is
-one twentieth of the first edge's delay, whatever the shape of the ramp,
-since both follow the same voltage curve. A clocked comparator reads V1
-against V2 once V2's source has turned off, and a lone edge never arms it,
-so it reads as not balanced. V2's source is switched by an xnor of the two
-edges, so that its start and its end pass the same gate. The sensor outputs
-enter through an inverter of unit drive each, so both sensors see the same
-load. A MIM-loaded inverter pair delays the state's data past the capture
-edge, so the flip-flops take it before the sensors clear. The V2 unit is
-6.3 um square, which centres the dead band at the 18 ns delay of tt.
+Each sensor enters through a clocked inverter (``clkinv``), which follows it
+while LAUNCH is high and holds its level while LAUNCH is low, so the sensors
+may clear as soon as the window closes. A pair of cross-coupled nor gates
+marks the first edge. ``none`` falls at the first edge and ``stop`` at the
+second or at the end of the window, and each is buffered twice into ``go``
+and ``halt`` so that the ramps start and stop on sharp edges. PULSE is the
+nor of ``none`` and the inverted ``stop``.
+
+The dead band is a ratio of charges. A pfet and a pass nfet charge V1 on
+twenty MIM squares of 5.5 um from the launch to the first edge, and an
+identical pair charges V2 on one square of 4.45 um from the first edge to the
+second. With V2's wiring and devices the ratio of the two capacitances sets
+V2 past V1 at about 5% of the first edge's delay. A dummy nfet on V2, of half
+the pass nfet's width, takes back the charge that the pass nfet leaves when
+``halt`` falls. Once LAUNCH has fallen, a buffered strongarm compares V1 with
+V2, and a slow inverter later ``done`` clears both ramps. The state is two
+latch bits (``statebit``) written by ratioed nfet stacks: x (PSLOW or
+BALANCED) is set when sensor_n came first, and when sensor_p came first it is
+set or cleared by the strongarm; y is the mirror image. The decode of x and y
+gives the four outputs.
+
+The comparator has 129 transistors, against 159 in the first drawing. A deck
+of the extracted comparator alone with its six sources has 724 circuit
+equations in ngspice, against 884 for the first drawing. Its power at tt on
+ideal edges over the cases at 4% and 6% is 6.4 uW (``thcomp_power``), against
+8.9 uW for the first drawing on the same bench, and the plan leaves it about
+2 uW (``hilowell:miss:thcomp_power``). By hand, V1's 1.2 pF charged to about
+0.2 V from VDD every 200 ns takes about 1.4 uW of that.
+
+Benches
+~~~~~~~
+
+``benches/thcomp.sp`` runs the comparator on ideal edges: a window without
+an edge from reset, 4% and 6% of an 18 ns first edge in both orders, lone
+edges, and windows without an edge after each state. The first five cases run
+at a maximum step of 0.05 ns, and every case runs again at the loop's 0.5 ns.
+``thcomp_flags`` counts the wrong flags at the fine step (and of the cases
+that only the coarse step runs), ``thcomp_flags_coarse`` at 0.5 ns and
+``thcomp_step_agreement`` the cases whose flags differ between the steps.
+``benches/thcomp_sensors.sp`` runs the comparator on the sensor cells at zero
+bias for three windows at both steps (``thcomp_sensor_flags`` and
+``thcomp_sensor_steps``). ``benches/thcomp_search.sp`` bisects the dead band
+in both orders at 18 ns, between 2% and 8% with a resolution of 0.09%. Each of
+its runs repeats the period, so that the compared window starts with the edges
+of the window before held, as in operation. The benches set ``bypass=0``,
+because with bypass on ngspice integrated V2 in jumps and the flags moved.
 
 The figures below are from ``signoff sim signoff/bbgen.toml thcomp --corner
-NAME`` on the extracted netlists. The dead band is found by a bisection of
-seven steps over 0% to 12% of the first edge's delay, with ideal edges, and
-is given with sensor_n first and with sensor_p first. A figure below 0.1% means
-that even equal edges read as not balanced, the lowest bracket of the search
-(``threshold_at_search_end`` counts such brackets).
+NAME`` and the same for ``thcomp_sensors`` on the extracted netlists. The
+pulse error at 0.05 ns is of the 6% case alone, and at 0.5 ns also of the
+lone edge's run to the end of the window.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - dead band at 18 ns (%)
-     - at 6 ns (%)
-     - at 47 ns (%)
-     - wrong cases
+     - wrong cases, 0.05 ns
+     - wrong cases, 0.5 ns
      - sensor cells (ns) and flag
+     - pulse error (ns), 0.05 ns and 0.5 ns
    * - tt
-     - 4.73, 5.30
-     - <0.1, 8.58
-     - 4.36, 4.36
      - 0
-     - 19.5, 18.2, NSLOW
+     - 0
+     - 18.12, 18.19, BALANCED
+     - 0.24, 0.30
    * - sf
-     - 3.89, 4.73
-     - <0.1, 7.92
-     - 4.92, 4.92
      - 1
-     - 6.3, 56.9, PSLOW
-   * - fs
-     - 5.30, 5.95
-     - <0.1, 10.17
-     - 3.52, 3.70
-     - 1
-     - 68.6, 6.3, NSLOW
-   * - ss
-     - 3.05, 5.02
-     - <0.1, 8.77
-     - 4.83, 5.11
-     - 4
-     - 50.8, 54.1, BALANCED
-   * - ff
-     - 5.58, 5.67
-     - <0.1, 7.83
-     - 3.42, 3.42
      - 0
-     - 7.7, 5.4, NSLOW
-   * - ss_cold
-     - <0.1, 3.70
-     - <0.1, <0.1
-     - 2.48, 2.11
-     - 4
-     - no edge, state held
-   * - ff_hot
-     - 5.95, 6.14
-     - <0.1, 8.39
-     - 3.52, 3.61
+     - 6.96, 56.60, PSLOW
+     - 0.11, 0.14
+   * - fs
+     - 0
+     - 0
+     - 52.59, 6.30, NSLOW
+     - 0.40, 0.58
+   * - ss
+     - 0
      - 1
-     - 1.5, 0.9, NSLOW
+     - 47.03, 54.06, PSLOW
+     - 0.37, 0.52
+   * - ff
+     - 0
+     - 0
+     - 7.39, 5.46, NSLOW
+     - 0.15, 0.23
+   * - ss_cold
+     - 7
+     - 7
+     - no edge, state held
+     - 0.57, 0.63
+   * - ff_hot
+     - 0
+     - 0
+     - 1.66, 0.93, NSLOW
+     - 0.12, 0.20
 
-``thcomp_flags`` and the two rows on the dead band at 18 ns bind at tt only,
-and the other corners are printed as stretch rows. The wrong cases at sf, fs,
-ss and ff_hot are the 4% and 6% cases that the dead band crosses there, and
-at ss the sensor cells 6.4% apart, which read BALANCED. At ss_cold the state
-is taken after the ideal edges have cleared, so a lone edge and the held
-states after it read undecided. With thcomp on their outputs the tt sensors
-take 19.5 ns and 18.2 ns against 18.0 ns each unloaded. Each of these is a
-listed miss in ``signoff/pending``. The sensor pulse follows the edge
-difference within 0.34 ns at tt and 0.69 ns at ss (``thcomp_pulse``). The
-bench keeps a maximum step of 0.05 ns, because a 0.2 ns step moved the dead
-band at 6 ns by several points, and one corner takes about 14 minutes with
-seven corners run at once.
+At sf the case at 4% with sensor_p first reads no state at 0.05 ns, and at ss
+the case at 6% with sensor_p first reads no state at 0.5 ns. Both lie within
+0.3% of the dead band's edge, where the strongarm's outputs stall near 0.5 V
+for tens of ns and ``done`` clears the ramps before it has decided. At ss_cold
+every case with an edge after the first reads BALANCED. Each is a listed miss
+in ``signoff/pending``, and the rows at those corners are stretch rows. The
+ss_cold and ff_hot runs are made by ``make thcomp-dead-band``.
+
+Dead band
+~~~~~~~~~
+
+``make thcomp-dead-band`` runs the search at first edges of 6, 18 and 47 ns at
+every corner and writes the table below. Only 18 ns at tt binds
+(``thcomp_threshold_n_first`` and ``thcomp_threshold_p_first``). A bound
+(``<`` or ``>``) is an end of the search from 2% to 8%: the pair reads as not
+balanced, or as BALANCED, over the whole search.
+
+.. include:: thcomp_dead_band.rst
+
+At 18 ns the dead band lies between 4.30% and 5.80% over the 27 °C corners.
+It follows the window before. After a window with both edges, V1 starts
+when the held edges clear, about 3 ns after the launch at tt, but after a
+window without an edge it starts at the launch. The first decision after
+reset or after such a window therefore has a wider dead band: the same search
+with a single period, from 0% to 12%, read 5.86% and 6.05% at tt against
+5.02% and 5.11% with the period repeated. The searches at 6 ns and 47 ns
+leave the 4% to 6% band at most corners
+(``hilowell:miss:thcomp_dead_band_6ns`` and
+``hilowell:miss:thcomp_dead_band_47ns``).

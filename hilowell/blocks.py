@@ -88,18 +88,25 @@ def assign_verticals(requests):
     return placed
 
 
-def assign_channel(spans):
-    """Track index of each net over its span of x, lowest first (left edge)."""
-    tracks, ends = {}, []
-    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+def assign_channel(spans, quiet=()):
+    """Track index of each net over its span of x, lowest first (left edge).
+
+    Each quiet net gets a track of its own at the bottom of the channel, where
+    its verticals are short, with an empty track on either side, so that no
+    other net runs beside it.
+    """
+    tracks = {net: 2 * index for index, net in enumerate(net for net in quiet if net in spans)}
+    first = 2 * len(tracks)
+    ends = []
+    for net in sorted((n for n in spans if n not in quiet), key=lambda n: (spans[n][0], n)):
         low, high = spans[net]
         for index, end in enumerate(ends):
             if low - PAD_X >= end + PAD_X + R["m2.2"]:
-                tracks[net] = index
+                tracks[net] = first + index
                 ends[index] = high
                 break
         else:
-            tracks[net] = len(ends)
+            tracks[net] = first + len(ends)
             ends.append(high)
     return tracks
 
@@ -110,7 +117,7 @@ def via2_pads(canvas, x, y):
     canvas.rect("met3", x - M3_PAD, y - M3_PAD, x + M3_PAD, y + M3_PAD)
 
 
-def logic_row(layout, name, instances, pins, caps=()):
+def logic_row(layout, name, instances, pins, caps=(), quiet=()):
     """Place instances left to right and wire their nets; returns a Block.
 
     Capacitor groups sit in a row to the right of the cells and above the
@@ -178,7 +185,7 @@ def logic_row(layout, name, instances, pins, caps=()):
         cursor = start + group.units * (side + R["capm.2a"]) - R["capm.2a"] + CAP_RISER
         low, high = spans.get(group.net, (cursor, cursor))
         spans[group.net] = (min(low, risers[group.net]), max(high, risers[group.net]))
-    tracks = assign_channel(spans)
+    tracks = assign_channel(spans, quiet)
     channel_y = {net: top + CHANNEL_GAP + PAD_Y + index * CHANNEL_PITCH for net, index in tracks.items()}
     rails = {net: tuple(first.rails[net][i] for i in (1, 3)) for net in RAILS}
 
@@ -292,50 +299,44 @@ def pfd():
             wire("long", "dffr", "VDD", "pl", "prn", "LONG", "long_n"),
             wire("short", "dffr", "VDD", "R", "prn", "SHORT", "short_n"),
             wire("both", "nand2", "LONG", "SHORT", "both_n"),
-            wire("d1", "inv_1", "both_n", "d1"),
-            wire("d2", "inv_1", "d1", "d2"),
-            wire("d3", "inv_1", "d2", "both"),
+            wire("d1", "nor2", "both_n", "both_n", "d1"),
+            wire("d2", "nand2", "d1", "d1", "d2"),
+            wire("d3", "nor2", "d2", "d2", "both"),
             wire("prn", "nor2", "arm_n", "both", "prn")]
 
 
 def thcomp():
-    return [wire("ckn", "nand2", "lb", "late_n", "ck_n"),
-            wire("ck", "inv_2", "ck_n", "ck"),
-            wire("fx", "dffr", "dxd", "ck", "RN", "x", "xn"),
-            wire("fy", "dffr", "dyd", "ck", "RN", "y", "yn"),
+    return [wire("rn", "inv_1", "RN", "rn_n"),
             wire("n", "nor2", "x", "yn", "NSLOW"),
             wire("p", "nor2", "xn", "y", "PSLOW"),
             wire("b", "nor2", "xn", "yn", "BALANCED"),
             wire("d", "nand2", "xn", "yn", "DECIDED"),
-            wire("dxa", "inv_1", "dx", "dxa"),
-            wire("dxb", "inv_1", "dxa", "dxd"),
-            wire("dya", "inv_1", "dy", "dya"),
-            wire("dyb", "inv_1", "dya", "dyd"),
-            wire("lb", "inv_1", "LAUNCH", "lb"),
-            wire("dx", "nand2", "qa", "bal_n", "dx"),
-            wire("dy", "nand2", "qb", "bal_n", "dy"),
-            wire("bal", "inv_1", "yb", "bal_n"),
-            wire("load", "inv_1", "ya", "load"),
-            wire("late1", "inv_1", "none", "late_n"),
-            wire("qa", "nand2", "edge_n", "qb", "qa"),
-            wire("qb", "nand2", "edge_p", "qa", "qb"),
-            wire("sn1", "inv_1", "SN", "sn_n"),
-            wire("sn2", "inv_2", "sn_n", "edge_n"),
-            wire("none", "nor2", "edge_n", "edge_p", "none"),
-            wire("g2", "xnor2", "edge_n", "edge_p", "g2"),
-            wire("bothn", "nand2", "edge_n", "edge_p", "both_n"),
-            wire("sp2", "inv_2", "sp_n", "edge_p"),
-            wire("sp1", "inv_1", "SP", "sp_n"),
-            wire("both", "inv_1", "both_n", "both"),
-            wire("ln", "inv_1", "LAUNCH", "launch_n"),
-            wire("g1", "nand2", "LAUNCH", "none", "g1"),
-            wire("pulse", "inv_1", "g2", "PULSE"),
-            wire("arm", "nand2", "both", "g2", "arm_n"),
-            wire("ramps", "ramp_switches", "g1", "g2", "launch_n", "v1", "v2"),
-            wire("comp", "strongarm", "v1", "v2", "arm_n", "ya", "yb")]
+            wire("x", "statebit", "qa", "qb", "launch_n", "ya", "yb", "RN", "rn_n", "x", "xn"),
+            wire("y", "statebit", "qb", "qa", "launch_n", "ya", "yb", "RN", "rn_n", "y", "yn"),
+            wire("qa", "nor2", "sn_n", "qb", "qa"),
+            wire("sn", "clkinv", "SN", "LAUNCH", "launch_n", "sn_n"),
+            wire("en", "inv_2", "sn_n", "en"),
+            wire("ep", "inv_2", "sp_n", "ep"),
+            wire("sp", "clkinv", "SP", "LAUNCH", "launch_n", "sp_n"),
+            wire("qb", "nor2", "sp_n", "qa", "qb"),
+            wire("ln", "inv_2", "LAUNCH", "launch_n"),
+            wire("late", "inv_1", "launch_n", "late"),
+            wire("later1", "inv_weak", "late", "later_n"),
+            wire("later2", "inv_1", "later_n", "later"),
+            wire("done", "nor2", "LAUNCH", "later", "done"),
+            wire("pulse", "nor2", "none", "stop_n", "PULSE"),
+            wire("none", "nor2_2", "en", "ep", "none"),
+            wire("stop", "aoi21", "ep", "en", "launch_n", "stop"),
+            wire("stopn", "inv_2", "stop", "stop_n"),
+            wire("gon", "inv_2", "none", "go_n"),
+            wire("go", "inv_2", "go_n", "go"),
+            wire("halt", "inv_2", "stop_n", "halt"),
+            wire("haltn", "inv_1", "halt", "halt_n"),
+            wire("comp", "compare", "v1", "v2", "late", "ya", "yb"),
+            wire("ramps", "ramps", "launch_n", "go", "halt", "halt_n", "done", "v1", "v2")]
 
 
-THCOMP_CAPS = (Caps("v2", 1, 6.3), Caps("late_n", 1, 4), Caps("dxa", 1, 4), Caps("dya", 1, 4), Caps("v1", 20, 7))
+THCOMP_CAPS = (Caps("v2", 1, 4.45), Caps("v1", 20, 5.5))
 
 BLOCKS = {
     "divider": (divider, ("CLK", "RESET_N", "P", "LAUNCH", "RN", "VDD", "VSS")),
@@ -344,11 +345,14 @@ BLOCKS = {
                         "VDD", "VSS")),
 }
 CAPS = {"thcomp": THCOMP_CAPS}
+# the nets that time the ramps, the comparator's outputs and the ramps, which a coupled charge of a
+# fraction of a femtocoulomb would move
+QUIET = {"thcomp": ("v2", "v1", "late", "go", "halt", "ya", "yb")}
 
 
 def block(layout, name):
     make, pins = BLOCKS[name]
-    return logic_row(layout, name, make(), pins, caps=CAPS.get(name, ()))
+    return logic_row(layout, name, make(), pins, caps=CAPS.get(name, ()), quiet=QUIET.get(name, ()))
 
 
 def build(directory):

@@ -51,36 +51,107 @@ def xnor2():
 
 
 def strongarm():
-    """Clocked comparator with pfet inputs, outputs held low while CKN is high."""
-    return [Fet("tail", P, 1.68, L, "t", "CKN", "VDD"),
-            Fet("ina", P, 1.68, 0.3, "xa", "A", "t"), Fet("inb", P, 1.68, 0.3, "xb", "B", "t"),
-            Fet("pa", P, 0.84, L, "YA", "YB", "xa"), Fet("pb", P, 0.84, L, "YB", "YA", "xb"),
-            Fet("na", N, 0.42, L, "YA", "YB", "VSS"), Fet("nb", N, 0.42, L, "YB", "YA", "VSS"),
-            Fet("ra", N, 0.42, L, "YA", "CKN", "VSS"), Fet("rb", N, 0.42, L, "YB", "CKN", "VSS"),
-            Fet("rxa", N, 0.42, L, "xa", "CKN", "VSS"), Fet("rxb", N, 0.42, L, "xb", "CKN", "VSS")]
+    """Clocked comparator with pfet inputs, outputs held low while CKN is high.
+
+    The input pair is of minimum size, because its gate charge kicks the
+    small ramp capacitor of the threshold comparator at every evaluation. The
+    devices of one side mirror those of the other about the tail, so that the
+    comparator's offset is no more than its devices'.
+    """
+    return [Fet("ina", P, 0.42, L, "t", "A", "xa"), Fet("ra", N, 0.42, L, "YA", "CKN", "VSS"),
+            Fet("na", N, 0.42, L, "VSS", "YB", "YA"), Fet("pa", P, 0.84, L, "YA", "YB", "xa"),
+            Fet("rxa", N, 0.42, L, "VSS", "CKN", "xa"), Fet("tail", P, 0.84, L, "VDD", "CKN", "t"),
+            Fet("rxb", N, 0.42, L, "xb", "CKN", "VSS"), Fet("pb", P, 0.84, L, "xb", "YA", "YB"),
+            Fet("nb", N, 0.42, L, "YB", "YA", "VSS"), Fet("rb", N, 0.42, L, "VSS", "CKN", "YB"),
+            Fet("inb", P, 0.42, L, "xb", "B", "t")]
 
 
-def ramp_switches():
-    """The sources and clears of the two ramps; their capacitors sit beside the row."""
-    return [Fet("s1", P, 0.42, L, "V1", "G1", "VDD"), Fet("r1", N, 0.84, L, "V1", "CLEAR", "VSS"),
-            Fet("s2", P, 0.42, L, "V2", "G2", "VDD"), Fet("r2", N, 0.42, L, "V2", "CLEAR", "VSS")]
+def compare():
+    """The strongarm with a buffer of two inverters on each output, so that it sees only a small load.
+
+    The sides mirror each other, and of the mirrored orders this one gave
+    the least offset after extraction at tt, sf and fs.
+    """
+    return [Fet("an", N, 0.42, L, "VSS", "oa", "oa_n"), Fet("aop", P, 1.68, L, "YA", "oa_n", "VDD"),
+            Fet("aon", N, 0.84, L, "VSS", "oa_n", "YA"), Fet("ap", P, 0.84, L, "oa_n", "oa", "VDD"),
+            Fet("na", N, 0.42, L, "oa", "ob", "VSS"), Fet("rxa", N, 0.42, L, "VSS", "CKN", "xa"),
+            Fet("ra", N, 0.42, L, "VSS", "CKN", "oa"), Fet("ina", P, 0.42, L, "xa", "A", "t"),
+            Fet("pa", P, 0.84, L, "oa", "ob", "xa"), Fet("tail", P, 0.84, L, "t", "CKN", "VDD"),
+            Fet("pb", P, 0.84, L, "ob", "oa", "xb"), Fet("inb", P, 0.42, L, "xb", "B", "t"),
+            Fet("rb", N, 0.42, L, "VSS", "CKN", "ob"), Fet("rxb", N, 0.42, L, "VSS", "CKN", "xb"),
+            Fet("nb", N, 0.42, L, "ob", "oa", "VSS"), Fet("bp", P, 0.84, L, "VDD", "ob", "ob_n"),
+            Fet("bon", N, 0.84, L, "YB", "ob_n", "VSS"), Fet("bop", P, 1.68, L, "VDD", "ob_n", "YB"),
+            Fet("bn", N, 0.42, L, "ob_n", "ob", "VSS")]
+
+
+def clkinv():
+    """Inverter that follows A while CK is high and holds Y while it is low."""
+    return [Fet("pa", P, 0.84, L, "m", "A", "VDD"), Fet("pc", P, 0.84, L, "Y", "CKN", "m"),
+            Fet("na", N, 0.42, L, "k", "A", "VSS"), Fet("nc", N, 0.84, L, "k", "CK", "Y")]
+
+
+def aoi21():
+    """Y = not (A and B or C), with A and B at both places in the series pair."""
+    return [Fet("na1", N, 0.84, L, "Y", "A", "m1"), Fet("nb1", N, 0.84, L, "m1", "B", "VSS"),
+            Fet("nb2", N, 0.84, L, "Y", "B", "m2"), Fet("na2", N, 0.84, L, "m2", "A", "VSS"),
+            Fet("nc", N, 0.84, L, "Y", "C", "VSS"),
+            Fet("pc", P, 1.26, L, "k", "C", "VDD"), Fet("pa", P, 1.26, L, "Y", "A", "k"),
+            Fet("pb", P, 1.26, L, "Y", "B", "k")]
+
+
+
+def statebit():
+    """A latch of weak inverters, set by A and LN or by B and YB, cleared by B and YA.
+
+    The writes share a foot that RN opens, and RNN clears the latch.
+    """
+    return [Fet("foot", N, 0.84, L, "VSS", "RN", "f"), Fet("r1", N, 0.84, L, "Q", "B", "m3"),
+            Fet("lp1", P, 0.42, 0.3, "Q", "QN", "VDD"), Fet("s3", N, 0.84, L, "m2", "B", "QN"),
+            Fet("ln2", N, 0.42, L, "VSS", "Q", "QN"), Fet("s4", N, 0.84, L, "m2", "YB", "f"),
+            Fet("s2", N, 0.84, L, "f", "LN", "m1"), Fet("r2", N, 0.84, L, "m3", "YA", "f"),
+            Fet("ln1", N, 0.42, L, "Q", "QN", "VSS"), Fet("clear", N, 0.84, L, "VSS", "RNN", "Q"),
+            Fet("lp2", P, 0.42, 0.3, "QN", "Q", "VDD"), Fet("s1", N, 0.84, L, "m1", "A", "QN")]
+
+
+def ramps():
+    """The threshold comparator's two ramps, their clears and the stop's dummy.
+
+    Each ramp is a pfet in series with a pass nfet. NONE holds V2
+    at VSS until the first edge, and DONE clears both once they are compared.
+    The dummy nfet has its drain and source on V2 and takes back the charge
+    that the pass nfet leaves on V2 when STOP falls.
+    """
+    return [Fet("t2", N, 0.84, L, "V2", "STOP", "k2"), Fet("dummy", N, 0.42, L, "V2", "STOPN", "V2"),
+            Fet("c2c", N, 0.42, L, "VSS", "NONE", "V2"), Fet("s1", P, 0.42, L, "VDD", "LN", "k1"),
+            Fet("s2", P, 0.42, L, "VDD", "NONE", "k2"), Fet("t1", N, 0.84, L, "V1", "NONE", "k1"),
+            Fet("c1", N, 0.42, L, "V1", "DONE", "VSS"), Fet("c2", N, 0.42, L, "V2", "DONE", "VSS")]
 
 
 CELLS = {
     "inv_1": (lambda: inverter(0.42, 0.84), ("A", "Y", "VDD", "VSS")),
     "inv_2": (lambda: inverter(0.84, 1.68), ("A", "Y", "VDD", "VSS")),
+    "inv_weak": (lambda: [Fet("n", N, 0.42, 1, "Y", "A", "VSS"), Fet("p", P, 0.42, 1, "Y", "A", "VDD")],
+                 ("A", "Y", "VDD", "VSS")),
     "nand2": (lambda: [Fet("na", N, 0.64, L, "Y", "A", "m"), Fet("nb", N, 0.64, L, "m", "B", "VSS"),
                        Fet("pa", P, 0.84, L, "Y", "A", "VDD"), Fet("pb", P, 0.84, L, "Y", "B", "VDD")],
               ("A", "B", "Y", "VDD", "VSS")),
     "nor2": (lambda: [Fet("na", N, 0.42, L, "Y", "A", "VSS"), Fet("nb", N, 0.42, L, "Y", "B", "VSS"),
                       Fet("pa", P, 1.26, L, "Y", "A", "m"), Fet("pb", P, 1.26, L, "m", "B", "VDD")],
              ("A", "B", "Y", "VDD", "VSS")),
+    "nor2_2": (lambda: [Fet("na", N, 0.84, L, "Y", "A", "VSS"), Fet("nb", N, 0.84, L, "Y", "B", "VSS"),
+                        Fet("pa1", P, 0.84, L, "Y", "A", "m1"), Fet("pb1", P, 0.84, L, "m1", "B", "VDD"),
+                        Fet("pb2", P, 0.84, L, "Y", "B", "m2"), Fet("pa2", P, 0.84, L, "m2", "A", "VDD")],
+               ("A", "B", "Y", "VDD", "VSS")),
     "xnor2": (xnor2, ("A", "B", "Y", "VDD", "VSS")),
     "dffr": (dffr, ("D", "CK", "RN", "Q", "QN", "VDD", "VSS")),
     "strongarm": (strongarm, ("A", "B", "CKN", "YA", "YB", "VDD", "VSS")),
-    "ramp_switches": (ramp_switches, ("G1", "G2", "CLEAR", "V1", "V2", "VDD", "VSS")),
+    "clkinv": (clkinv, ("A", "CK", "CKN", "Y", "VDD", "VSS")),
+    "aoi21": (aoi21, ("A", "B", "C", "Y", "VDD", "VSS")),
+    "statebit": (statebit, ("A", "B", "LN", "YA", "YB", "RN", "RNN", "Q", "QN", "VDD", "VSS")),
+    "ramps": (ramps, ("LN", "NONE", "STOP", "STOPN", "DONE", "V1", "V2", "VDD", "VSS")),
+    "compare": (compare, ("A", "B", "CKN", "YA", "YB", "VDD", "VSS")),
 }
-DRAWN_ONLY = ("ramp_switches",)        # a part of a block, with no schematic of its own
+DRAWN_ONLY = ("ramps", "compare")      # parts of a block, with no schematic of their own
 
 
 def fets(name):

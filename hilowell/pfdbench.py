@@ -3,8 +3,9 @@
 The deck prints every crossing of VDD/2 of P, the replica output R, its
 middle tap, LONG, SHORT, FLAG and the internal reset RN, as
 "edge SIGNAL rise|fall NS FRACTION" (the time split in two to keep its
-digits), with "edges SIGNAL RISES FALLS" counts, the clock, the RESET_N
-pulses, the start of each case and the wall time of each tran.
+digits), with "edges SIGNAL RISES FALLS" counts, the clock, the maximum step
+of the main run, the RESET_N pulses, the start of each case and the wall time
+of each tran.
 """
 
 import math
@@ -23,14 +24,16 @@ BANDS = {"long_270": (255.0, 295.0), "long_311": (300.0, 330.0)}
 SWEEP_NEAR_NS = 0.5      # the sweep needs errors of both signs this close to zero
 SWEEP_FAR_NS = 5.0       # and of both signs at least this far
 SIGN_FLOOR_NS = 0.1      # no sign is judged on a smaller error
+MATCH_NS = 1.0           # one comparison's launches in two runs lie this close
 
-FIELDS = {"supply": 1, "clock": 2, "reset": 2, "case": 2, "stop": 1, "edges": 3, "edge": 4}
+FIELDS = {"supply": 1, "step": 1, "clock": 2, "reset": 2, "case": 2, "stop": 1, "edges": 3, "edge": 4}
 ELAPSED = "elapsed time since last call (seconds) ="
 
 
 @dataclass
 class Run:
     supply: float = None
+    step: float = None                             # maximum step of the main run, ns
     clock: tuple = None                            # period and first rising edge
     resets: list = field(default_factory=list)     # falls and rises of RESET_N
     cases: list = field(default_factory=list)      # name and start
@@ -74,6 +77,10 @@ def parse(text):
             raise BenchError(f"line {line_number}: '{line}' needs {FIELDS[tag]} fields")
         if tag == "supply":
             run.supply = number(words[1], line_number, line)
+        elif tag == "step":
+            run.step = number(words[1], line_number, line)
+            if run.step <= 0:
+                raise BenchError(f"line {line_number}: a maximum step of {run.step} ns")
         elif tag == "clock":
             run.clock = tuple(number(word, line_number, line) for word in words[1:])
             if run.clock[0] <= 0:
@@ -109,7 +116,7 @@ def parse(text):
 
     if not complete:
         raise BenchError("the deck did not reach its end")
-    for name, value in (("supply", run.supply), ("clock", run.clock), ("stop", run.stop)):
+    for name, value in (("supply", run.supply), ("step", run.step), ("clock", run.clock), ("stop", run.stop)):
         if value is None:
             raise BenchError(f"the bench printed no {name} line")
     if [name for name, _ in run.cases] != list(CASES):
@@ -396,6 +403,7 @@ def figures(run):
     out["rearm_wrong_pairing"] = sum(item.wrong_pairing() for item in by_case["rearm"])
 
     # run time, for the record
+    out["max_step_ns"] = run.step
     seconds, simulated = run.timing["run"]
     if simulated <= 0:
         raise BenchError("the run simulated no time")
@@ -406,6 +414,38 @@ def figures(run):
         out["calibration_s"], calibrated = run.timing["calibration"]
         out["calibration_us"] = calibrated / 1000
     return out, found
+
+
+def step_changes(first, second):
+    """Largest changes between two runs' comparisons, matched one by one.
+
+    Widths are compared where both runs read both pulses. The change of LONG
+    less SHORT is also given less the change of the delay error, because the
+    replica delay itself moves with the step.
+    """
+    if len(first) != len(second):
+        raise BenchError(f"the runs made {len(first)} and {len(second)} comparisons")
+    out = {"compared": 0, "reading_changes": 0, "width_change_max_ns": 0.0, "pulse_change_max_ns": 0.0,
+           "pulse_less_error_change_max_ns": 0.0}
+    for one, other in zip(first, second):
+        if (one.case, one.release, one.order) != (other.case, other.release, other.order) \
+                or abs(one.launch - other.launch) > MATCH_NS:
+            raise BenchError(f"the comparison launched at {one.launch:.3f} ns ({one.case}) has no match in the "
+                             f"other run, whose comparison there is launched at {other.launch:.3f} ns ({other.case})")
+        if (one.reading, one.paired, one.flagged) != (other.reading, other.paired, other.flagged):
+            out["reading_changes"] += 1
+        if one.widths is None or other.widths is None:
+            continue
+        out["compared"] += 1
+        width = max(abs(a - b) for a, b in zip(one.widths, other.widths))
+        out["width_change_max_ns"] = max(out["width_change_max_ns"], width)
+        out["pulse_change_max_ns"] = max(out["pulse_change_max_ns"], abs(one.pulse - other.pulse))
+        if one.error is not None and other.error is not None:
+            beyond = abs((one.pulse - one.error) - (other.pulse - other.error))
+            out["pulse_less_error_change_max_ns"] = max(out["pulse_less_error_change_max_ns"], beyond)
+    if out["compared"] == 0:
+        raise BenchError("no comparison has both pulses in both runs")
+    return out
 
 
 def table(found):
@@ -419,9 +459,21 @@ def table(found):
     return lines
 
 
+def compare(argv):
+    """The figures of --compare FIRST SECOND: two run logs, each step and the changes between them."""
+    if len(argv) != 2:
+        raise BenchError("--compare needs two run logs")
+    runs = [figures(parse(read_log(argv, index))) for index in range(2)]
+    return {"first_step_ns": runs[0][0]["max_step_ns"], "second_step_ns": runs[1][0]["max_step_ns"],
+            **step_changes(runs[0][1], runs[1][1])}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
+        if argv[:1] == ["--compare"]:
+            print_figures(compare(argv[1:]))
+            return 0
         values, found = figures(parse(read_log(argv)))
     except (OSError, BenchError) as error:
         print(f"pfdbench: {error}", file=sys.stderr)

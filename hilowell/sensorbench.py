@@ -5,7 +5,11 @@ benches/lockpoint.sp ("lockpoint"). The decks print one line per
 simulation: "supply V", "zero DN DP", "grid VPW VNW DN DP", "beyond VPW
 VNW DN DP" (below the N-well limit), "window VPW VNW PERIOD DN DP LEFT" and
 "replica VPW VNW DELAY", with delays in ns and -1 for an edge that did not
-come within the window.
+come within the window. The sensor deck also prints "edge EN EP", the 10%
+to 90% rise time of each output in the zero-bias run in ns, and
+"grid_edges N", the edges that each grid run waited for: with 1 the slower
+edge is not measured, and only the zero-bias, window and relaunch figures
+are given.
 """
 
 import math
@@ -15,7 +19,7 @@ from dataclasses import dataclass, field
 from .benchio import BenchError, print_figures, read_log
 
 WINDOW_NS = 170.0           # the comparator decides within this of each launch
-GRID_WINDOW_NS = 3000.0
+GRID_WINDOW_NS = 400.0
 TARGET_NS = 100.0           # the locked replica delay
 PWELL_CLAMP_V = 0.37        # P-well forward blocked
 NWELL_CLAMP_V = 1.88        # N-well reverse blocked
@@ -23,14 +27,16 @@ NWELL_FORWARD_CLAMP_V = 0.84
 BEST_VPW, BEST_VNW = 0.0, 0.80   # the point of the limits nearest balance at sf
 STEP_V = 0.05
 
-FIELDS = {"supply": 1, "zero": 2, "grid": 4, "beyond": 4, "window": 6, "replica": 3}
+FIELDS = {"supply": 1, "grid_edges": 1, "zero": 2, "edge": 2, "grid": 4, "beyond": 4, "window": 6, "replica": 3}
 ROW3_PCT = 10.0            # the specification's sensor gap at lock
 
 
 @dataclass
 class Bench:
     supply: float = None
+    grid_edges: int = None
     zero: tuple = None
+    edges: tuple = None                            # 10% to 90% rise of each output at zero bias
     grid: dict = field(default_factory=dict)       # (vpw, vnw) to (dn, dp)
     beyond: dict = field(default_factory=dict)     # the same, below the N-well limit
     window: list = field(default_factory=list)     # (vpw, vnw, period, dn, dp, left)
@@ -46,7 +52,8 @@ def edge(value):
     return value
 
 
-NEEDS = {"sensors": ("supply", "zero", "grid", "beyond", "window"), "lockpoint": ("supply", "grid", "replica")}
+NEEDS = {"sensors": ("supply", "grid_edges", "zero", "edge", "grid", "window"),
+         "lockpoint": ("supply", "grid", "replica")}
 
 
 def parse(text, kind="sensors"):
@@ -66,10 +73,18 @@ def parse(text, kind="sensors"):
             raise BenchError(f"line {number}: '{line.strip()}' holds a value that is not finite")
         if tag == "supply":
             bench.supply = values[0]
+        elif tag == "grid_edges":
+            if values[0] not in (1, 2):
+                raise BenchError(f"line {number}: grid runs wait for 1 or 2 edges, not {values[0]:g}")
+            bench.grid_edges = int(values[0])
         elif tag == "zero":
             if bench.zero is not None:
                 raise BenchError(f"line {number}: a second zero-bias line")
             bench.zero = (edge(values[0]), edge(values[1]))
+        elif tag == "edge":
+            if bench.edges is not None:
+                raise BenchError(f"line {number}: a second edge line")
+            bench.edges = (edge(values[0]), edge(values[1]))
         elif tag in ("grid", "beyond"):
             points = bench.grid if tag == "grid" else bench.beyond
             key = (round(values[0], 4), round(values[1], 4))
@@ -82,9 +97,12 @@ def parse(text, kind="sensors"):
         else:
             key = (round(values[0], 4), round(values[1], 4))
             bench.replica[key] = edge(values[2])
-    missing = {"supply": bench.supply is None, "zero": bench.zero is None, "grid": not bench.grid,
-               "beyond": not bench.beyond, "window": not bench.window, "replica": not bench.replica}
-    for name in NEEDS[kind]:
+    missing = {"supply": bench.supply is None, "grid_edges": bench.grid_edges is None, "zero": bench.zero is None,
+               "edge": bench.edges is None,
+               "grid": not bench.grid, "beyond": not bench.beyond, "window": not bench.window,
+               "replica": not bench.replica}
+    needs = NEEDS[kind] + (("beyond",) if kind == "sensors" and bench.grid_edges == 2 else ())
+    for name in needs:
         if missing[name]:
             raise BenchError(f"the bench printed no {name} line")
     for name, points in (("grid", bench.grid), ("replica", bench.replica)):
@@ -187,23 +205,12 @@ def lock_point(points, patch, target=TARGET_NS):
     return None
 
 
-def figures(bench, kind="sensors"):
-    """Every figure that the bench's lines give, by name."""
-    if kind == "lockpoint":
-        return lock_figures(bench)
+def slopes(bench, dn0, dp0):
+    """The grid's repeat of the zero-bias run, and the slopes of each sensor and of the gap there."""
     out = {}
     grid = bench.grid
     vpws, vnws = axes(grid)
     vnw0 = bench.supply
-    dn0, dp0 = bench.zero
-    if dn0 is None or dp0 is None:
-        missing = [name for name, value in (("nMOS", dn0), ("pMOS", dp0)) if value is None]
-        raise BenchError(f"the {' and '.join(missing)} sensor gave no edge at zero bias in the long window")
-    out["delay_n_ns"] = dn0
-    out["delay_p_ns"] = dp0
-    out["gap_zero_pct"] = gap_pct(dn0, dp0)
-    out["balance_error_pct"] = abs(out["gap_zero_pct"])
-    out["five_pct_ns"] = 0.05 * min(dn0, dp0)
 
     # the long-window run and the grid at the same point are two simulations of one bias
     if vnw0 in vnws and 0.0 in vpws:
@@ -234,6 +241,39 @@ def figures(bench, kind="sensors"):
     if gap_low is not None and gap_high is not None:
         out["gap_slope_vnw_pct_per_v"] = (gap_high - gap_low) / (2 * STEP_V)
 
+    return out
+
+
+def figures(bench, kind="sensors"):
+    """Every figure that the bench's lines give, by name."""
+    if kind == "lockpoint":
+        return lock_figures(bench)
+    out = {}
+    grid = bench.grid
+    dn0, dp0 = bench.zero
+    if dn0 is None or dp0 is None:
+        missing = [name for name, value in (("nMOS", dn0), ("pMOS", dp0)) if value is None]
+        raise BenchError(f"the {' and '.join(missing)} sensor gave no edge at zero bias in the long window")
+    out["delay_n_ns"] = dn0
+    out["delay_p_ns"] = dp0
+    out["gap_zero_pct"] = gap_pct(dn0, dp0)
+    out["balance_error_pct"] = abs(out["gap_zero_pct"])
+    out["five_pct_ns"] = 0.05 * min(dn0, dp0)
+
+    # output edges at zero bias
+    en, ep = bench.edges
+    if en is None or ep is None:
+        missing = [name for name, value in (("sensor_n", en), ("sensor_p", ep)) if value is None]
+        raise BenchError(f"the zero-bias run gave no 10% to 90% rise on the output of {' and '.join(missing)}")
+    out["edge_n_ns"] = en
+    out["edge_p_ns"] = ep
+    out["edge_max_ns"] = max(en, ep)
+
+    out["grid_edges"] = bench.grid_edges
+    both = bench.grid_edges == 2
+    if both:
+        out.update(slopes(bench, dn0, dp0))
+
     # the comparator's window over the grid
     late = both_missing = slow_missing = 0
     fast_max = slow_max = None
@@ -252,11 +292,12 @@ def figures(bench, kind="sensors"):
         if len(arrived) == 2:
             slow_max = max(arrived) if slow_max is None else max(slow_max, max(arrived))
     out["late_points"] = late
-    out["slow_missing_points"] = slow_missing
     if both_missing == 0:
         out["fast_edge_max_ns"] = fast_max
-    if slow_max is not None:
-        out["slow_edge_max_ns"] = slow_max
+    if both:
+        out["slow_missing_points"] = slow_missing
+        if slow_max is not None:
+            out["slow_edge_max_ns"] = slow_max
 
     # relaunch in the window: every chain clear at the next launch, edges repeat
     out["uncleared"] = sum(left for *_, left in bench.window)
@@ -277,6 +318,9 @@ def figures(bench, kind="sensors"):
     out["window_undecided"] = undecided
     if shifts:
         out["relaunch_shift_ns"] = max(shifts)
+
+    if not both:
+        return out
 
     # gaps against the limits, and the balance locus
     if (BEST_VPW, BEST_VNW) in grid:

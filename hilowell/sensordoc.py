@@ -38,6 +38,8 @@ def load(runs):
     benches, values = {}, {}
     for name, _ in RUNS:
         bench = sb.parse(run_log(runs, name, "sensors"), "sensors")
+        if bench.grid_edges != 2:
+            raise sb.BenchError(f"{name}: the grid runs stopped at the first edge, and the tables need both")
         benches[name] = bench
         values[name] = sb.figures(bench, "sensors")
     lock = sb.parse(run_log(runs, LOCK_RUN, "lockpoint"), "lockpoint")
@@ -124,8 +126,8 @@ def rst(benches, values, lock_values):
                     "sensor_n slope (%/100 mV)", "sensor_p slope (%/100 mV)"], zero_rows(values))
     lines += ["Window and clearing over the grid", "^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^", ""]
     lines += table(["Run", "latest fast edge (ns)", "points late", "latest slow edge (ns)",
-                    "slow edges past 3 us", "undecided window runs", "nodes not cleared", "relaunch shift (ns)"],
-                   window_rows(values))
+                    f"slow edges past {sb.GRID_WINDOW_NS:.0f} ns", "undecided window runs", "nodes not cleared",
+                    "relaunch shift (ns)"], window_rows(values))
     lines += ["Gap", "^^^", ""]
     lines += table(["Run", "size of the gap at VPW 0, VNW 0.80 V (%)", "least size of the gap (%) at (VPW, VNW)",
                     "gap slope on VPW (%/V)", "gap slope on VNW (%/V)", "VNW of balance at VPW 0 (V)",

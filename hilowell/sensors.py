@@ -5,7 +5,7 @@ from .rowcell import Fet, row_cell
 N, P = "nfet_01v8", "pfet_01v8"
 UNITS = 1
 PORTS = ("LAUNCH", "OUT", "VDD", "VSS", "VNW", "VPW")
-PASS_N_W = 0.7
+PASS_N_W = 1.12
 PASS_P_W = 1.26
 
 
@@ -49,12 +49,19 @@ def fets(kind):
     net = chain_in
     for index in range(1, UNITS + 1):
         last = index == UNITS
-        out = ("OUT" if kind == "n" else "Z") if last else f"o{index}"
+        out = "Z" if last else f"o{index}"
         unit_nfets, unit_pfets = unit(index, net, out, launch)
         nfets += unit_nfets
         pfets += unit_pfets
         net = out
-    if kind == "p":
+
+    # output stages: two inverters square up the slow edge of sensor_n's nand node
+    if kind == "n":
+        nfets.append(Fet("midn", N, 0.42, 0.15, "ZB", "Z", "VSS"))
+        pfets.append(Fet("midp", P, 0.84, 0.15, "ZB", "Z", "VDD"))
+        nfets.append(Fet("bufn", N, 0.42, 0.15, "OUT", "ZB", "VSS"))
+        pfets.append(Fet("bufp", P, 0.84, 0.15, "OUT", "ZB", "VDD"))
+    else:
         nfets.append(Fet("bufn", N, 0.42, 0.15, "OUT", "Z", "VSS"))
         pfets.append(Fet("bufp", P, 0.84, 0.15, "OUT", "Z", "VDD"))
     return nfets + pfets

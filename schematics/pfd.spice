@@ -5,11 +5,13 @@ xpb P pb VDD VSS inv_1
 xpl P pl VDD VSS inv_2
 xlong VDD pl prn LONG long_n VDD VSS dffr
 xshort VDD R prn SHORT short_n VDD VSS dffr
-* reset once both are high, after a short delay
+* reset once both are high, at least 1.5 ns later, so that no time step skips it;
+* the delay gates have their inputs tied and assert the reset through their
+* series pair, and release it through the parallel one
 xboth LONG SHORT both_n VDD VSS nand2
-xd1 both_n d1 VDD VSS inv_1
-xd2 d1 d2 VDD VSS inv_1
-xd3 d2 both VDD VSS inv_1
+xd1 both_n both_n d1 VDD VSS nor2
+xd2 d1 d1 d2 VDD VSS nand2
+xd3 d2 d2 both VDD VSS nor2
 * middle tap
 xtap TAP tap_n VDD VSS inv_1
 xflag tap_n pb RN FLAG flag_n VDD VSS dffr

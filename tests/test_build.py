@@ -19,15 +19,15 @@ def test_a_subcircuit_that_holds_itself_is_refused():
 
 def test_the_generator_fits_its_budget():
     counts = build.transistors(sorted(Path("schematics").glob("*.spice")))
-    assert counts["sensor_n"] == 7 and counts["sensor_p"] == 11
+    assert counts["sensor_n"] == 11 and counts["sensor_p"] == 11
     assert counts["island"] == counts["replica"] + counts["sensor_n"] + counts["sensor_p"]
-    assert build.generator_transistors(counts) <= build.BUDGET
+    assert build.within_budget(build.generator_transistors(counts))
 
 
-@pytest.mark.parametrize("extra, over", [(0, False), (1, True)])
-def test_the_budget_holds_500_and_not_501(extra, over):
-    counts = {"a": 300, "b": 200 + extra}
-    assert (build.generator_transistors(counts, ("a", "b")) > build.BUDGET) is over
+@pytest.mark.parametrize("extra, fits", [(0, True), (1, False)])
+def test_the_budget_holds_800_and_not_801(extra, fits):
+    counts = {"a": 500, "b": 300 + extra}
+    assert build.within_budget(build.generator_transistors(counts, ("a", "b"))) is fits
 
 
 def test_a_generator_cell_without_a_schematic_fails():

@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from hilowell import cells, netlist, tech
+from hilowell import cells, netlist, sensors, tech
 from hilowell.cells import Replica
 from hilowell.tech import RULES as R, RuleError
 
@@ -136,3 +138,24 @@ def test_committed_island_passes_tap_to_the_replica():
     lines = open("schematics/island.spice").read().splitlines()
     assert ".subckt island IN OUT TAP VDDR VSS VNW VPW LAUNCH SN SP VDD" in lines
     assert "xreplica IN OUT TAP VDDR VSS VNW VPW replica" in lines
+
+
+# sensors
+
+def schematic_devices(path):
+    """(instance without its leading x, device, W, L) of every transistor in a schematic."""
+    found = []
+    for line in open(path):
+        words = line.split()
+        if not words or not words[0].startswith("x") or not any("__" in word for word in words):
+            continue
+        device = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        sizes = dict(word.split("=") for word in words if "=" in word)
+        found.append((words[0][1:], device.removeprefix("sky130_fd_pr__"), float(sizes["w"]), float(sizes["l"])))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_sensor_layout_devices_match_the_schematic(kind):
+    drawn = sorted((re.sub(r"\d+$", "", fet.name), fet.device, fet.w, fet.l) for fet in sensors.fets(kind))
+    assert drawn == schematic_devices(f"schematics/sensor_{kind}.spice")

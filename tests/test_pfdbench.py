@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -28,14 +29,14 @@ def release_after(rise, edges=20):
 
 
 def model(plan=PLAN, stale=(), short_late=None, flag_broken=False, stretch=(20, 20), pulse_shift=None,
-          reset_delay=None):
+          reset_delay=None, offset=0.0):
     """Edges of a PFD that works as designed, and the deck's other lines.
 
     stale: comparisons whose SHORT was set 30 ns before their launch, by no
     edge of their own. short_late: extra ns of SHORT delay by comparison.
     flag_broken: FLAG stays low although the PFD is held. stretch: CLK edges
     of each release. pulse_shift: ns that LONG rises earlier, by comparison.
-    reset_delay: the reset delay by comparison.
+    reset_delay: the reset delay by comparison. offset: ns added to every edge.
     """
     short_late = short_late or {}
     pulse_shift = pulse_shift or {}
@@ -79,7 +80,7 @@ def model(plan=PLAN, stale=(), short_late=None, flag_broken=False, stretch=(20, 
 
     starts = [FIRST_EDGE + 20 * PERIOD + 2 * PERIOD * index for index in (0, 2, 4, 11, 22)]
     second = FIRST_EDGE + math.ceil((releases[1] - FIRST_EDGE) / PERIOD) * PERIOD
-    lines = ["supply 1.2", f"clock {PERIOD:g} {FIRST_EDGE:g}", "reset 0 10.05",
+    lines = ["supply 1.2", "step 0.2", f"clock {PERIOD:g} {FIRST_EDGE:g}", "reset 0 10.05",
              f"reset {reset_fall + 0.05:.2f} {reset_rise + 0.05:.2f}"]
     lines += [f"case {name} {start:g}" for name, start in zip(pb.CASES, starts + [second])]
     stop = second + 4 * PERIOD + 190
@@ -95,6 +96,7 @@ def model(plan=PLAN, stale=(), short_late=None, flag_broken=False, stretch=(20, 
         for way in (True, False):
             for time, rising in found:
                 if rising == way:
+                    time += offset
                     whole = math.floor(time)
                     lines.append(f"edge {signal} {'rise' if way else 'fall'} {whole} {time - whole:.6f}")
     lines += ["crossing = 2.0e-06", "complete"]
@@ -304,6 +306,102 @@ def test_reset_pulse_min_is_the_least_in_either_order(order):
     first, second = order
     values, _ = run(reset_delay={first: 0.25, second: 0.2})
     assert values["reset_pulse_min_ns"] == pytest.approx(0.2, abs=1e-5)
+
+
+def test_the_step_is_read_and_a_missing_or_null_one_fails():
+    assert run()[0]["max_step_ns"] == pytest.approx(0.2)
+    assert run(model().replace("step 0.2", "step 0.001"))[0]["max_step_ns"] == pytest.approx(0.001)
+    with pytest.raises(BenchError, match="maximum step of 0"):
+        pb.parse(model().replace("step 0.2", "step 0"))
+    with pytest.raises(BenchError, match="no step line"):
+        pb.parse(model().replace("step 0.2\n", ""))
+    with pytest.raises(BenchError, match="not a number"):
+        pb.parse(model().replace("step 0.2", "step 0.2n"))
+
+
+# two runs of the bench at different steps
+
+def changes(first, second):
+    return pb.step_changes(run(model(**first))[1], run(model(**second))[1])
+
+
+def test_a_wider_reset_changes_both_widths_and_not_their_difference():
+    values = changes({}, {"reset_delay": {12: RESET_DELAY + 0.2}})
+    assert values["width_change_max_ns"] == pytest.approx(0.2, abs=1e-5)
+    assert values["pulse_change_max_ns"] == pytest.approx(0.0, abs=1e-5)
+    assert values["reading_changes"] == 0
+    # every comparison below two P high times has both pulses, the others none
+    assert values["compared"] == 17
+
+
+def test_an_earlier_long_changes_its_width_and_the_difference():
+    values = changes({}, {"pulse_shift": {14: 0.15}})
+    assert values["width_change_max_ns"] == pytest.approx(0.15, abs=1e-5)
+    assert values["pulse_change_max_ns"] == pytest.approx(0.15, abs=1e-5)
+    assert values["pulse_less_error_change_max_ns"] == pytest.approx(0.15, abs=1e-5)
+
+
+def test_a_moved_delay_is_taken_out_of_the_difference():
+    # the replica edge 0.3 ns later moves SHORT and the error alike
+    plan = list(PLAN)
+    plan[14] += 0.3
+    values = changes({}, {"plan": plan})
+    assert values["pulse_change_max_ns"] == pytest.approx(0.3, abs=1e-5)
+    assert values["pulse_less_error_change_max_ns"] == pytest.approx(0.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("order", [(12, 14), (14, 12)])
+def test_step_changes_take_the_greatest_in_either_order(order):
+    first, second = order
+    values = changes({}, {"pulse_shift": {first: 0.1, second: 0.3},
+                          "reset_delay": {first: RESET_DELAY + 0.5, second: RESET_DELAY + 0.2}})
+    assert values["pulse_change_max_ns"] == pytest.approx(0.3, abs=1e-5)
+    assert values["pulse_less_error_change_max_ns"] == pytest.approx(0.3, abs=1e-5)
+    # LONG of the first is 0.1 + 0.5 wider
+    assert values["width_change_max_ns"] == pytest.approx(0.6, abs=1e-5)
+
+
+def test_step_changes_do_not_depend_on_which_run_comes_first():
+    one, other = {}, {"pulse_shift": {12: 0.2}, "reset_delay": {9: RESET_DELAY + 0.4}}
+    assert changes(one, other) == changes(other, one)
+
+
+def test_a_changed_pairing_is_counted():
+    values = changes({}, {"stale": {12}})
+    assert values["reading_changes"] == 1
+    assert values["compared"] == 17
+
+
+def test_launches_just_past_the_match_window_fail():
+    values = changes({}, {"offset": pb.MATCH_NS - 0.01})
+    assert values["width_change_max_ns"] == pytest.approx(0.0, abs=1e-5)
+    with pytest.raises(BenchError, match="no match"):
+        changes({}, {"offset": pb.MATCH_NS + 0.01})
+
+
+def test_runs_with_other_comparisons_fail():
+    _, found = run()
+    with pytest.raises(BenchError, match="25 and 24 comparisons"):
+        pb.step_changes(found, found[:-1])
+    moved = list(found)
+    moved[20] = dataclasses.replace(found[20], case="ramp")
+    with pytest.raises(BenchError, match="no match"):
+        pb.step_changes(found, moved)
+    with pytest.raises(BenchError, match="no comparison has both pulses"):
+        pb.step_changes(found[:7], found[:7])
+
+
+def test_compare_fails_on_a_missing_or_garbled_log(tmp_path, capsys):
+    fine, coarse = tmp_path / "fine.log", tmp_path / "coarse.log"
+    fine.write_text(model())
+    coarse.write_text(model(pulse_shift={14: 0.15}).replace("step 0.2", "step 0.5"))
+    assert pb.main(["--compare", str(fine), str(coarse)]) == 0
+    out = capsys.readouterr().out
+    assert "second_step_ns = 0.5" in out
+    assert "pulse_change_max_ns = 0.15" in out
+    assert pb.main(["--compare", str(fine)]) == 1
+    assert pb.main(["--compare", str(fine), str(tmp_path / "absent.log")]) == 1
+    assert pb.main(["--compare", str(fine), str(CASES / "garbled_edge.txt")]) == 1
 
 
 # bad input

@@ -75,7 +75,7 @@ def test_a_row_inverter_labels_its_ports_on_metal(layout):
     assert cell.transistors == 2
 
 
-@pytest.mark.parametrize("kind, count", [("n", 7), ("p", 11)])
+@pytest.mark.parametrize("kind, count", [("n", 11), ("p", 11)])
 def test_sensors_label_every_port_and_count_their_transistors(layout, kind, count):
     cell = sensors.sensor(layout, kind)
     found = {**labels(cell.cell, "met1"), **labels(cell.cell, "met2")}

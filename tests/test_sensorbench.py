@@ -23,16 +23,24 @@ def model_replica(vpw, vnw):
     return 100.0 + 40.0 * (vnw - 1.2) - 60.0 * vpw
 
 
-def synthetic(n=model_n, p=model_p, override=None, window=None):
-    """A run.log of the sensor bench from closed-form delays, in ns."""
+def synthetic(n=model_n, p=model_p, override=None, window=None, edges=2, rise=(0.5, 0.4)):
+    """A run.log of the sensor bench from closed-form delays, in ns.
+
+    With edges=1 each grid run stops at the first edge, as in the rows' runs,
+    so the slower edge reads -1 and the runs below the N-well limit are left out.
+    rise holds the output rise times of the zero-bias run.
+    """
     override = override or {}
-    lines = ["supply 1.2", f"zero {n(0.0):.6f} {p(1.2):.6f}"]
+    lines = ["supply 1.2", f"grid_edges {edges}", f"zero {n(0.0):.6f} {p(1.2):.6f}", f"edge {rise[0]} {rise[1]}"]
     for vpw in VPWS:
         for vnw in VNWS:
             dn, dp = override.get((round(vpw, 2), round(vnw, 2)), (n(vpw), p(vnw)))
+            if edges == 1 and dn != -1 and dp != -1:
+                dn, dp = (dn, -1) if dn < dp else (-1, dp)
             lines.append(f"grid {vpw:.2f} {vnw:.2f} {dn:.6f} {dp:.6f}")
-    for vnw in (0.50, 0.55, 0.60, 0.65, 0.70, 0.75):
-        lines.append(f"beyond 0 {vnw:.2f} {n(0.0):.6f} {p(vnw):.6f}")
+    if edges == 2:
+        for vnw in (0.50, 0.55, 0.60, 0.65, 0.70, 0.75):
+            lines.append(f"beyond 0 {vnw:.2f} {n(0.0):.6f} {p(vnw):.6f}")
     for line in window or ["window 0 0.80 1 30 6 0", "window 0 0.80 2 30.2 6 0"]:
         lines.append(line)
     lines.append("ngspice noise that is not a bench line")
@@ -159,10 +167,16 @@ def test_a_crossing_next_to_a_missing_edge_is_not_placed():
 
 # bad input
 
-@pytest.mark.parametrize("name", ["no_zero", "garbled_grid", "short_line", "duplicate_point", "ragged_grid",
-                                  "negative_delay", "not_finite", "empty", "no_beyond"])
-def test_bad_bench_output_fails(name):
-    with pytest.raises(BenchError):
+@pytest.mark.parametrize("name, cause", [("no_zero", "no zero line"), ("garbled_grid", "not a number"),
+                                         ("short_line", "needs 4 numbers"), ("duplicate_point", "appears twice"),
+                                         ("ragged_grid", "rectangle"), ("negative_delay", "negative delay"),
+                                         ("not_finite", "not finite"), ("empty", "no supply line"),
+                                         ("no_beyond", "no beyond line"), ("no_grid_edges", "no grid_edges line"),
+                                         ("grid_edges_three", "1 or 2 edges, not 3"), ("no_edge", "no edge line"),
+                                         ("garbled_edge", "not a number"), ("short_edge", "needs 2 numbers"),
+                                         ("second_edge", "a second edge line")])
+def test_bad_bench_output_fails(name, cause):
+    with pytest.raises(BenchError, match=cause):
         figures((CASES / f"{name}.txt").read_text())
 
 
@@ -183,7 +197,7 @@ def test_main_fails_on_a_missing_file_and_a_garbled_one(tmp_path, capsys):
     good = tmp_path / "run.log"
     good.write_text(synthetic())
     assert sb.main(["sensors", str(good)]) == 0
-    assert "delay_n_ns = 30" in capsys.readouterr().out
+    assert "edge_max_ns = 0.5" in capsys.readouterr().out
 
 
 def test_lock_point_delay_and_gap_slopes():
@@ -219,3 +233,63 @@ def test_a_second_crossing_on_one_vpw_is_counted():
     out = figures(synthetic(override=wobble, n=lambda vpw: 60.0 if vpw == 0 else 5.0, p=lambda vnw: 30.0))
     assert out["locus_vnw_v_at_vpw_000mv"] == pytest.approx(0.95 + 0.05 * (200 / 3) / (200 / 3 + 40))
     assert out["locus_extra_crossings"] == 3
+
+
+# grid runs that stop at the first edge
+
+def test_first_edge_runs_give_the_window_figures_of_a_full_map():
+    late = {(0.40, 1.95): (170.5, 900.0), (0.20, 1.50): (-1, -1)}
+    full = figures(synthetic(override=late))
+    first = figures(synthetic(override=late, edges=1))
+    assert first["grid_edges"] == 1 and full["grid_edges"] == 2
+    for name in ("late_points", "uncleared", "window_undecided", "relaunch_shift_ns", "delay_n_ns", "delay_p_ns",
+                 "balance_error_pct", "edge_max_ns"):
+        assert first[name] == full[name], name
+    assert first["late_points"] == 2
+
+
+@pytest.mark.parametrize("fast", [(20.0, 60.0), (60.0, 20.0)])
+def test_first_edge_runs_take_the_edge_that_came_in_either_order(fast):
+    out = figures(synthetic(override={(0.40, 1.95): fast}, n=lambda vpw: 5.0, p=lambda vnw: 6.0, edges=1))
+    assert out["fast_edge_max_ns"] == pytest.approx(20.0)
+
+
+def test_first_edge_runs_leave_out_what_needs_the_slower_edge():
+    out = figures(synthetic(edges=1))
+    for name in ("slow_missing_points", "slow_edge_max_ns", "slope_n_pct", "slope_p_pct", "grid_repeat_pct",
+                 "gap_limit_pct", "gap_best_pct", "locus_points", "locus_vnw_v_at_vpw_000mv"):
+        assert name not in out, name
+
+
+def test_a_full_map_without_the_runs_below_the_limit_fails_and_a_first_edge_run_does_not():
+    text = synthetic()
+    cut = "".join(line + "\n" for line in text.splitlines() if not line.startswith("beyond"))
+    with pytest.raises(BenchError, match="no beyond line"):
+        figures(cut)
+    assert figures(cut.replace("grid_edges 2", "grid_edges 1"))["late_points"] == 0
+
+
+# output edges at zero bias
+
+def test_edges_of_a_tt_run_match_its_measures():
+    # from the rise_n and rise_p lines of the same log, targ less trig:
+    # 23.42772 - 22.90096 = 0.52676 ns and 23.37044 - 22.94430 = 0.42614 ns
+    out = figures((CASES / "edge_tt.txt").read_text())
+    assert out["edge_n_ns"] == pytest.approx(0.52676, abs=2e-5)
+    assert out["edge_p_ns"] == pytest.approx(0.42614, abs=2e-5)
+    assert out["edge_max_ns"] == out["edge_n_ns"]
+    assert out["grid_edges"] == 1
+
+
+@pytest.mark.parametrize("rise", [(0.3, 0.8), (0.8, 0.3)])
+def test_edge_max_is_the_larger_in_either_order(rise):
+    out = figures(synthetic(rise=rise))
+    assert (out["edge_n_ns"], out["edge_p_ns"]) == rise
+    assert out["edge_max_ns"] == pytest.approx(0.8)
+
+
+def test_a_missing_rise_fails():
+    with pytest.raises(BenchError, match="no 10% to 90% rise on the output of sensor_p$"):
+        figures((CASES / "edge_missing_rise.txt").read_text())
+    with pytest.raises(BenchError, match="output of sensor_n and sensor_p"):
+        figures(synthetic(rise=(-1, -1)))

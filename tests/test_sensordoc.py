@@ -48,3 +48,9 @@ def test_a_missing_run_fails(runs, capsys):
     (runs / "ss_cold" / "spec" / "sensors" / "ss_cold" / "run.log").unlink()
     assert sensordoc.main([str(runs), str(runs)]) == 1
     assert "ss_cold" in capsys.readouterr().err
+
+
+def test_a_run_that_stopped_at_the_first_edge_fails(runs, capsys):
+    (runs / "sf" / "spec" / "sensors" / "sf" / "run.log").write_text(synthetic(edges=1))
+    assert sensordoc.main([str(runs), str(runs)]) == 1
+    assert "sf: the grid runs stopped at the first edge" in capsys.readouterr().err

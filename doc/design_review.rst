@@ -708,12 +708,13 @@ Project findings
        steps and V2 rose in jumps, not monotonically, which moved the flags.
      - Both comparator benches set ``bypass=0``. The loop bench must do the
        same, since it carries the comparator.
-     - ``benches/thcomp.sp`` and ``benches/thcomp_search.sp``. The loop
-       bench is not built yet.
+     - ``benches/thcomp.sp``, ``benches/thcomp_sensors.sp`` and
+       ``benches/thcomp_search.sp``. The loop bench is not built yet.
    * - H-9
      - major
      - Loaded by the comparator, sensor_n's output rose from 10% to 90% of
-       VDD in 6.4 ns at tt, since a single inverter followed its slowly
+       VDD in 6.4 ns at tt (a probe run of the extracted thcomp bench with
+       the inner nodes written out, not part of the project), since a single inverter followed its slowly
        falling nand node. The comparator's clocked inverter switched 2.4 ns
        after that edge's 50% point, against 0.6 ns for sensor_p, so cells
        1% apart read NSLOW at tt and cells 13.8% apart read BALANCED at ss.
@@ -728,6 +729,8 @@ Project findings
      - Near the edge of the dead band the strongarm decides slowly. With V1
        and V2 near 0.1 V at sf its outputs stall near 0.5 V, where its nfet
        pair barely conducts, and a difference of 17 mV took more than 20 ns.
+       These figures and the two trials below come from probe decks and
+       drawings that are not part of the project.
        ``done`` clears the ramps first, and the strongarm then decides on
        equal inputs or not at all, so within about 0.3% of the edge the
        flags read no state: the case at 4% with sensor_p first at sf, and
@@ -745,22 +748,24 @@ Project findings
        (``hilowell:miss:thcomp_dead_band_sf``,
        ``hilowell:miss:thcomp_step_ss``).
    * - H-11
-     - minor
+     - major
      - The dead band follows the window before. After a window with both
        edges, V1 starts when the held edges clear, about 3 ns after the
        launch at tt, but after a window without an edge it starts at the
-       launch, so the first decision after reset or after such a window has
-       a dead band of 5.86% and 6.05% at tt against 5.02% and 5.11%, on a
-       search from 0% to 12%.
+       launch. A copy of the search deck with a single period, from 0% to
+       12%, read 5.86% and 6.05% at tt against 5.02% and 5.11%, and the
+       cases at 6% right after a window without an edge read BALANCED in
+       both orders at tt, sf and ss.
      - None yet. The search bench repeats each period, so that the dead band
-       it reports is the one in operation.
-     - ``benches/thcomp_search.sp``, and the case at 4% after the window
-       without an edge from reset in ``benches/thcomp.sp``.
+       it reports is the one in operation. The start of V1 must not depend
+       on the held edges.
+     - ``thcomp_after_empty`` (stretch, at the five 27 °C corners) and
+       ``hilowell:miss:thcomp_after_empty``.
    * - H-12
      - major
      - The comparator draws 6.4 uW at tt on ideal edges, against the about
-       2 uW that the plan's power budget leaves it. The first drawing drew
-       8.9 uW on the same bench.
+       2 uW that the plan's power budget leaves it. The first drawing's
+       extracted netlist, run by hand in the same bench, drew 8.9 uW.
      - None yet. By hand, V1's 1.2 pF charged to about 0.2 V from VDD every
        200 ns takes about 1.4 uW, and the rest is the switching of the gates
        and their wiring.

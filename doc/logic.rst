@@ -454,11 +454,10 @@ BALANCED) is set when sensor_n came first, and when sensor_p came first it is
 set or cleared by the strongarm; y is the mirror image. The decode of x and y
 gives the four outputs.
 
-The comparator has 129 transistors, against 159 in the first drawing. A deck
-of the extracted comparator alone with its six sources has 724 circuit
-equations in ngspice, against 884 for the first drawing. Its power at tt on
-ideal edges over the cases at 4% and 6% is 6.4 uW (``thcomp_power``), against
-8.9 uW for the first drawing on the same bench, and the plan leaves it about
+The comparator has 129 transistors, against 159 in the first drawing. Its
+power at tt on ideal edges over the cases at 4% and 6% is 6.4 uW
+(``thcomp_power``), against 8.9 uW for the first drawing's extracted netlist
+run by hand in the same bench, and the plan leaves it about
 2 uW (``hilowell:miss:thcomp_power``). By hand, V1's 1.2 pF charged to about
 0.2 V from VDD every 200 ns takes about 1.4 uW of that.
 
@@ -467,7 +466,8 @@ Benches
 
 ``benches/thcomp.sp`` runs the comparator on ideal edges: a window without
 an edge from reset, 4% and 6% of an 18 ns first edge in both orders, lone
-edges, and windows without an edge after each state. The first five cases run
+edges, windows without an edge after each state, and the cases at 6% right
+after a window without an edge (``thcomp_after_empty``). The first five cases run
 at a maximum step of 0.05 ns, and every case runs again at the loop's 0.5 ns.
 ``thcomp_flags`` counts the wrong flags at the fine step (and of the cases
 that only the coarse step runs), ``thcomp_flags_coarse`` at 0.5 ns and
@@ -532,7 +532,10 @@ lone edge's run to the end of the window.
 At sf the case at 4% with sensor_p first reads no state at 0.05 ns, and at ss
 the case at 6% with sensor_p first reads no state at 0.5 ns. Both lie within
 0.3% of the dead band's edge, where the strongarm's outputs stall near 0.5 V
-for tens of ns and ``done`` clears the ramps before it has decided. At ss_cold
+for tens of ns and ``done`` clears the ramps before it has decided (seen in
+probe runs of the extracted bench with its inner nodes written out, which are
+not part of the project). Right after a window without an edge the cases at
+6% read BALANCED in both orders at tt, sf and ss. At ss_cold
 every case with an edge after the first reads BALANCED. Each is a listed miss
 in ``signoff/pending``, and the rows at those corners are stretch rows. The
 ss_cold and ff_hot runs are made by ``make thcomp-dead-band``.
@@ -550,11 +553,13 @@ balanced, or as BALANCED, over the whole search.
 
 At 18 ns the dead band lies between 4.30% and 5.80% over the 27 °C corners.
 It follows the window before. After a window with both edges, V1 starts
-when the held edges clear, about 3 ns after the launch at tt, but after a
-window without an edge it starts at the launch. The first decision after
-reset or after such a window therefore has a wider dead band: the same search
-with a single period, from 0% to 12%, read 5.86% and 6.05% at tt against
-5.02% and 5.11% with the period repeated. The searches at 6 ns and 47 ns
+when the held edges clear, about 3 ns after the launch at tt in a probe run,
+but after a window without an edge it starts at the launch. The first decision
+after reset or after such a window therefore has a wider dead band: a copy of
+the search deck with a single period, from 0% to 12%, read 5.86% and 6.05% at
+tt against 5.02% and 5.11% with the period repeated, and the cases of
+``thcomp_after_empty`` read BALANCED at tt, sf and ss
+(``hilowell:miss:thcomp_after_empty``). The searches at 6 ns and 47 ns
 leave the 4% to 6% band at most corners
 (``hilowell:miss:thcomp_dead_band_6ns`` and
 ``hilowell:miss:thcomp_dead_band_47ns``).

@@ -25,7 +25,7 @@ import sys
 from dataclasses import dataclass, field
 
 from .benchio import BenchError, number, print_figures, read_log
-from .thcompdeck import SEARCH_LOW, SEARCH_TOP
+from .thcompdeck import AFTER_EMPTY, SEARCH_LOW, SEARCH_TOP
 
 STATES = {
     "NONE": (0, 0, 0, 0),
@@ -225,10 +225,16 @@ def case_figures(bench):
 
     # the cases that only the coarse step runs are judged there
     fine = {name for step, name in bench.cases if step == "fine"}
-    cases, _, _ = wrong_at(bench, "fine")
-    coarse_only, _, _ = wrong_at(bench, "coarse", skip=fine)
+    cases, _, _ = wrong_at(bench, "fine", skip=AFTER_EMPTY)
+    coarse_only, _, _ = wrong_at(bench, "coarse", skip=fine | set(AFTER_EMPTY))
     out["thcomp_wrong"] = cases + coarse_only
-    out["coarse_wrong"], _, _ = wrong_at(bench, "coarse")
+    out["coarse_wrong"], _, _ = wrong_at(bench, "coarse", skip=AFTER_EMPTY)
+    # the cases right after a window without an edge, which only the coarse step runs
+    missing = [name for name in AFTER_EMPTY if ("coarse", name) not in bench.cases]
+    if missing:
+        raise BenchError(f"the bench printed no case {missing[0]} at the coarse step")
+    out["after_empty_wrong"] = sum(1 for name in AFTER_EMPTY
+                                   if state_of(bench.cases[("coarse", name)][1]) != bench.cases[("coarse", name)][0])
     out["step_disagreements"] = sum(1 for (step, name), (_, values) in bench.cases.items()
                                     if step == "fine" and bench.cases[("coarse", name)][1] != values)
 

@@ -35,7 +35,13 @@ CASES = [
     ("none_held_n", None, None, "NSLOW"),
     ("n_first_4_again", 0.0, 0.04, "BALANCED"),
     ("none_held_b", None, None, "BALANCED"),
+    ("n_first_6_after_none", 0.0, 0.06, "PSLOW"),
+    ("none_held_p_again", None, None, "PSLOW"),
+    ("p_first_6_after_none", 0.06, 0.0, "NSLOW"),
 ]
+# cases at 6% right after a window without an edge, where V1 starts at the launch, and the window
+# between them, whose held state follows the first; judged on their own
+AFTER_EMPTY = ("n_first_6_after_none", "none_held_p_again", "p_first_6_after_none")
 PULSES = ((2, T * 0.06), (5, END - (START + T)))
 
 
@@ -72,10 +78,11 @@ def control(w, saves):
     w(f"save {saves}")
 
 
-def flags(w, step, k, prefix=""):
+def flags(w, k):
+    """Measures the four flags of period k, 30 ns after its window closes, and gives their echo."""
     at = k * PERIOD + END + 30
     for flag in ("nslow", "pslow", "balanced", "decided"):
-        w(f"meas tran {flag}_{k} find v({prefix}{flag}) at={at:.2f}n")
+        w(f"meas tran {flag}_{k} find v({flag}) at={at:.2f}n")
         w(f"let {flag}_{k} = {flag}_{k} gt $half")
     return f"$&nslow_{k} $&pslow_{k} $&balanced_{k} $&decided_{k}"
 
@@ -98,7 +105,7 @@ def cases_deck():
         w(f"echo \"step {name} {step}\"")
         w(f"tran {FINE}n {periods * PERIOD:.0f}n 0 {step}n")
         for k, (case, dn, dp, expect) in enumerate(CASES[:periods]):
-            w(f"echo \"case {name} {case} {expect} {flags(w, name, k)}\"")
+            w(f"echo \"case {name} {case} {expect} {flags(w, k)}\"")
         if name == "fine":
             w(f"* power over the cases at 4% and 6%")
             w(f"meas tran supply avg i(vdd) from={PERIOD:.0f}n to={5 * PERIOD:.0f}n")
@@ -150,7 +157,7 @@ def sensors_deck():
             w(f"meas tran cp when v(sp)=$half fall=1 from={close:.2f}n to={base + PERIOD:.1f}n")
             w(f"let cn = (cn - {close:.2f}e-9) * 1e9 * (cn gt 0) - (cn lt 0)")
             w(f"let cp = (cp - {close:.2f}e-9) * 1e9 * (cp gt 0) - (cp lt 0)")
-            w(f"echo \"sensors {name} {k} $&an $&ap $&cn $&cp {flags(w, name, k)}\"")
+            w(f"echo \"sensors {name} {k} $&an $&ap $&cn $&cp {flags(w, k)}\"")
         w("destroy all")
     w(".endc")
     w(".end")
@@ -165,14 +172,10 @@ def search_deck():
     """
     lines = []
     w = lines.append
-    w("threshold comparator: dead-band search by bisection in both orders")
-    w(HEADER)
+    common(w, "threshold comparator: dead-band search by bisection in both orders")
     w(f"* first-edge delay in ns; signoff sim --at delay=6 sets another")
     w(f".param delay={SEARCH_DELAY}")
     w(".csparam delay={delay}")
-    w("vdd vdd 0 dc {vdd}")
-    w("vss vss 0 dc 0")
-    w("vrn rn 0 pwl(0 0 2n 0 2.1n {vdd})")
     w(f"vlaunch launch 0 pulse(0 {{vdd}} {L0}n {RISE}n {RISE}n {HIGH}n {PERIOD}n)")
     w(f"vtn tn 0 pulse(0 {{vdd}} 1u {RISE}n {RISE}n 1n {PERIOD}n)")
     w(f"vtp tp 0 pulse(0 {{vdd}} 1u {RISE}n {RISE}n 1n {PERIOD}n)")

@@ -102,9 +102,10 @@ def test_cases_log_figures_match_a_hand_calculation():
     out = cases(GOOD_CASES)
     assert set(out) == {"thcomp_wrong", "coarse_wrong", "step_disagreements", "pulse_error_ns",
                         "pulse_error_coarse_ns", "pulse_step_change_ns", "power_uw", "fine_step_ns",
-                        "coarse_step_ns"}
+                        "coarse_step_ns", "after_empty_wrong"}
     assert out["fine_step_ns"] == 0.05 and out["coarse_step_ns"] == 0.5
     assert out["thcomp_wrong"] == 0 and out["coarse_wrong"] == 0 and out["step_disagreements"] == 0
+    assert out["after_empty_wrong"] == 0
     assert out["power_uw"] == pytest.approx(5.8)
 
     # fine |1.2 - 1.08| and |132.5 - 132.1|, coarse |1.3 - 1.08| and |132.2 - 132.1|
@@ -705,3 +706,27 @@ def test_an_edge_that_does_not_clear_is_counted():
     changed = words[:]
     changed[3:7] = ["-1", "-1", "-1", "-1"]
     assert sensors(edited(GOOD_SENSORS, line, " ".join(changed)))["sensor_uncleared"] == 0
+
+
+@pytest.mark.parametrize("line, read", [
+    ("case coarse n_first_6_after_none PSLOW 0 1 0 1", "0 0 1 1"),
+    ("case coarse none_held_p_again PSLOW 0 1 0 1", "0 0 1 1"),
+    ("case coarse p_first_6_after_none NSLOW 1 0 0 1", "0 0 1 1"),
+    ("case coarse p_first_6_after_none NSLOW 1 0 0 1", "0 1 0 1"),
+])
+def test_a_wrong_case_after_a_window_without_an_edge_is_counted_on_its_own(line, read):
+    out = cases(edited(GOOD_CASES, line, " ".join(line.split()[:4] + [read])))
+    assert out["after_empty_wrong"] == 1
+    assert out["thcomp_wrong"] == 0 and out["coarse_wrong"] == 0
+
+
+def test_both_cases_after_a_window_without_an_edge_wrong_count_two():
+    text = edited(GOOD_CASES, "case coarse n_first_6_after_none PSLOW 0 1 0 1",
+                  "case coarse n_first_6_after_none PSLOW 0 0 1 1")
+    text = edited(text, "case coarse p_first_6_after_none NSLOW 1 0 0 1", "case coarse p_first_6_after_none NSLOW 0 0 0 0")
+    assert cases(text)["after_empty_wrong"] == 2
+
+
+def test_a_missing_case_after_a_window_without_an_edge_fails():
+    with pytest.raises(BenchError, match="p_first_6_after_none"):
+        tb.figures(tb.parse(edited(GOOD_CASES, "case coarse p_first_6_after_none NSLOW 1 0 0 1\n", ""), "cases"), "cases")

@@ -101,3 +101,36 @@ thcomp-dead-band: all
 	        >> $(THCOMP_DEAD_BAND)/$$corner.txt || exit 1; \
 	    sed "s/^/$$corner: /" $(THCOMP_DEAD_BAND)/$$corner.txt; \
 	done
+
+# the loop model's data, run by hand: the sensor bench and the replica grid bench over the grid of both
+# wells at the five loop corners and VDD 1.14, 1.2 and 1.26 V, and the pfd bench at the five corners;
+# the pfd rows bind at tt and ss_cold only, so signoff sim's verdict is not used and the tables fail on
+# a missing or unfinished run
+LOOP_DATA := build/loop_data
+LOOP_CORNERS := tt,sf,fs,ss,ff
+
+.PHONY: loop-data
+loop-data: all
+	rm -rf $(LOOP_DATA)
+	-signoff sim signoff/bbgen.toml sensors --corner $(LOOP_CORNERS) --at vdd=1.14,1.2,1.26 \
+	    --out $(LOOP_DATA)/sensors -j 4 > $(LOOP_DATA).sensors.txt 2>&1 & \
+	signoff sim signoff/bbgen.toml replica_grid --corner $(LOOP_CORNERS) --at vdd=1.14,1.2,1.26 \
+	    --out $(LOOP_DATA)/replica -j 3 > $(LOOP_DATA).replica.txt 2>&1 & \
+	signoff sim signoff/bbgen.toml pfd --corner $(LOOP_CORNERS) --out $(LOOP_DATA)/pfd -j 2 \
+	    > $(LOOP_DATA).pfd.txt 2>&1; \
+	wait
+	$(PY) -m hilowell.loopdata tables $(LOOP_DATA) doc/loop_data
+
+# the loop model's sizing and datasheet from the committed tables, run by hand; the replica grid bench is
+# run at the wells after one of the model's pair moves, and the datasheet fails if the two delays disagree
+LOOP_CHECK := build/loop_check
+
+.PHONY: loop-model
+loop-model: all
+	$(VENV)/bin/pip install -q -e ".[doc]"
+	rm -rf $(LOOP_CHECK)
+	point=$$($(PY) -m hilowell.loopdoc point) || exit 1; \
+	signoff sim signoff/bbgen.toml replica_grid --corner fs --at grid=0 \
+	    $$(for item in $$point; do printf -- '--at %s ' $$item; done) --out $(LOOP_CHECK) > $(LOOP_CHECK).txt 2>&1 \
+	    || { cat $(LOOP_CHECK).txt; exit 1; }
+	$(PY) -m hilowell.loopdoc write doc $$(find $(LOOP_CHECK)/spec/replica_grid -name run.log)

@@ -12,7 +12,9 @@ threshold comparator) are built. The replica bench measures
 benches measure the sensor delays, gaps, slopes, balance loci and the fs lock
 point, and the logic, pfd and thcomp benches the logic cells, the pairing of
 the PFD and the comparator's flags, all on the extracted netlists through
-``signoff run signoff/bbgen.toml`` and ``make sensors``. Most
+``signoff run signoff/bbgen.toml`` and ``make sensors``. The loop model
+(``make loop-model``) runs the rule table on those benches' tables at every
+corner and sizes the pump control before it is drawn. Most
 findings are not yet covered by their testbench, because the covering run
 needs a part that is not built. The last column names that part, and what the
 built parts have shown.
@@ -38,7 +40,13 @@ built parts have shown.
      - A control-logic bench over every threshold state, delay state and
        block flag, and the loop bench at sf and fs with LOCK asserted. Not
        built yet. The pump control brings the first and the whole generator
-       the second.
+       the second. The loop model of ``make loop-model`` (``doc/loop.rst``)
+       applies the four flags and the replacement rules to the benches'
+       tables: at sf VPW stays at the keeper tap with PSLOW set, every pair
+       move is blocked at the P-well floor, the delay enters the band at
+       comparison 13 and LOCK rises at 28. At fs LOCK rises at 35 and never
+       falls. ``tests/test_loopmodel.py`` checks each replacement rule and a
+       pair move blocked on either half.
    * - DR-2
      - blocking
      - A cascoded nfet_g5v0d10v5 sink reaches 0.73 to 0.87 of its current at
@@ -78,9 +86,14 @@ built parts have shown.
      - A keeper parks VPW at a 5 mV ladder tap whenever it is below the
        0.05 V floor and no forward move is wanted. R2-1 changed this rule.
      - The loop bench at sf and tt printing ``vpw_min_v`` and
-       ``vpw_forward_mv``. Not built yet. The keeper comes with the clamps and
-       the run with the whole generator. The island that forms the junction
-       is built.
+       ``vpw_forward_mv``. Not built yet. The keeper comes with the clamps
+       and the run with the whole generator. The island that forms the
+       junction is built. The loop model of ``make loop-model``
+       (``doc/loop.rst``) spreads each step over both wells through that
+       junction (0.847 pF of the P-well's 8.847 pF, so a floating VPW follows
+       9.6% of a VNW step), and with the keeper closed at reset VPW stays at
+       5 mV at tt and sf, which gives ``vpw_min_v`` 5 mV and
+       ``vpw_forward_mv`` 5 mV at sf.
    * - DR-6
      - blocking
      - A plain inverter after the pass nfet never switches at fs and zero
@@ -176,9 +189,10 @@ until its run is.
        below 0.02 V (R3-4), and opens at the next P-well forward move.
      - The control bench with a P-well resting near 30 mV, and the loop case
        at tt with CLK at 10.2 MHz, which must lock with VPW between 20 mV and
-       50 mV. Not built yet. They come with the control and the whole
-       generator (``hilowell:case:keeper_rest``). No simulation of the built
-       parts shows the case.
+       50 mV. Not built yet (``hilowell:case:keeper_rest``). In the loop
+       model of ``make loop-model`` (``doc/loop.rst``) that case starts from
+       reset, locks at comparison 21 and ends with VPW resting at 32.7 mV,
+       having stayed between 5 mV and 32.7 mV.
    * - R2-2
      - major
      - An fs die locked near VPW = 0.33 V and VNW = 1.75 V sees VDD and VDDR
@@ -194,7 +208,12 @@ until its run is.
        the delay from 101.17 ns to 123.52 ns, which is 22.4 ns rather than
        the 8 ns of the case. With VPW at 0.37 V and VNW back at VDD the delay
        is still 104.38 ns. The fix is therefore not enough, and finding H-1
-       below remains open.
+       below remains open. The loop model of ``make loop-model``
+       (``doc/loop.rst``) runs the case from its own fs lock point (VPW 0.337
+       V, VNW 1.683 V) with the tables at 1.14 V. The P-well clamp flag rises
+       at comparison 4 and VNW moves toward VDD from comparison 12, down to
+       1.162 V, but the delay stays at 104.70 ns and LOCK does not return
+       within 40 comparisons.
    * - R2-3
      - blocking
      - The readback row needs inputs up to 2.5 V with VDDH at 2.97 V at
@@ -304,13 +323,17 @@ is not.
      - The fast well's half of the pair move is weighted by the slope ratio
        at fs (about 2.4), and a behavioural loop model sizes the control
        before the loop is built.
-     - The loop model at every corner and the loop run at fs. Not built yet
-       (``hilowell:case:weighted_pair_move``). The plan also chose a sensor
-       delay that caps the pulse above a 10% gap. The built sensors take
-       15.2 ns at the fs lock point (``benches/lockpoint.sp``), so a 10% gap
-       gives 1.5 ns of pulse, short
-       of the 5 ns cap. They were kept short for the gain of R4-3 and the
-       window at ss, and the loop model must show the balance with them.
+     - The loop model at every corner and the loop run at fs. The loop run
+       and the control bench are not built yet
+       (``hilowell:case:weighted_pair_move``). In the loop model of ``make
+       loop-model`` (``doc/loop.rst``) the P-well half runs at 8.8 uA against
+       the N-well half's 47.4 uA (3.78 in tt delay terms), and the fs run
+       locks at comparison 35 and balances at 52 with a gap of 4.0%.
+       Unweighted it balances at 86 and does not lock within 90 comparisons.
+       The built sensors take 15.2 ns at the fs lock point
+       (``benches/lockpoint.sp``), so a 10% gap gives 1.5 ns of pulse, short
+       of the cap. They were kept short for the gain of R4-3 and the window
+       at ss.
    * - R3-3
      - major
      - A 5% sag at fs adds about 8 ns, which VPW alone absorbs unless it sits
@@ -327,7 +350,13 @@ is not.
        Between 0.02 V and 0.05 V the move is blocked and replaced. The up
        current follows its replica branch only down to 0.05 V.
      - The control bench and the loop case at tt with CLK at 10.2 MHz. Not
-       built yet (``hilowell:case:keeper_close_step``).
+       built yet (``hilowell:case:keeper_close_step``). The loop model of
+       ``make loop-model`` (``doc/loop.rst``) closes the keeper only on a
+       P-well reverse move wanted below 20 mV. The closing step of at most 15
+       mV moves the delay by 0.37 ns to 0.94 ns at the five corners' end
+       states, inside the ±1 ns band, and the 10.2 MHz case rests VPW at 32.7
+       mV. ``tests/test_loopmodel.py`` closes it at 19.9 mV and not at 20.1
+       mV.
    * - R3-5
      - minor
      - The lock counter was cleared during reset and also counted the 20-edge
@@ -381,10 +410,14 @@ was run at every corner.
        also locks lies about 25 mV below the P-well clamp in the study.
      - The loop must settle inside the P-well clamp with its last steps below
        the margin, shown by the sensor bench and the loop model.
-     - ``benches/lockpoint.sp`` at fs on the island (``fs_balance_inside_clamp``
-       in CI): the lock point is VPW = 0.357 V and VNW = 1.762 V, 12.8 mV below
-       the P-well clamp, which is finding H-3. The loop model and the loop
-       run at fs are not built yet (``hilowell:case:fs_balance_near_clamp``).
+     - ``benches/lockpoint.sp`` at fs on the island
+       (``fs_balance_inside_clamp`` in CI): the lock point is VPW 0.341 V and
+       VNW 1.703 V, 29.3 mV below the P-well clamp (finding H-3). The loop
+       model of ``make loop-model`` (``doc/loop.rst``) ends the fs approach
+       at VPW 0.337 V, 33.3 mV below the clamp, with its last five pair moves
+       at most 2.5 mV on VPW and 6.8 mV on VNW, and the clamp flag is never
+       raised. The loop run at fs is not built yet
+       (``hilowell:case:fs_balance_near_clamp``).
 
 Review of the sensor-study changes
 ----------------------------------
@@ -430,27 +463,39 @@ R4-1 to R4-5 were found by re-running the study's sensors at −40 °C and at VD
        of about 1.6 per comparison the balance loop is unstable.
      - The balance gain is held at 0.5 or below, and the loop model includes
        the latency.
-     - The loop model at every corner and the loop run at fs. Not built yet
-       (``hilowell:case:balance_gain_with_latency``). The comparator takes its
-       state at the fall of LAUNCH and holds it for the next period, so the
-       control reads the state of the period before. The lock-point bench
-       prints the sensor delay (15.2 ns) and the gap's slopes (−447%/V on
-       VPW, −126%/V on VNW) at the fs lock point, which the gain needs.
+     - The loop model at every corner and the loop run at fs. The loop run is
+       not built yet (``hilowell:case:balance_gain_with_latency``). The
+       comparator takes its state at the fall of LAUNCH and holds it for the
+       next period, so the control reads the state of the period before, and
+       the loop model of ``make loop-model`` (``doc/loop.rst``) does the
+       same. Where a pair move can be made, the balance gain (sensor
+       difference removed per ns of sensor pulse) is at most 0.18 over the fs
+       run's pair moves at 1.2 V and 0.35 with the 1.14 V tables, and 0.44 at
+       tt's end state at 1.14 V, which sets the limit's margin. At the end
+       states of sf, ss and ff the flags block the pair move, so no balance
+       loop acts there.
    * - R4-4
      - major
      - At VDD −5% the sensor delay nearly doubles, and so does the gain.
      - The gain limit holds at VDD ±5%.
-     - The sensor bench at VDD ±5%: at tt the sensors take 34.4 ns and
-       28.1 ns at 1.14 V against 18.0 ns at 1.2 V. The loop model at VDD ±5%
-       is not built yet (``hilowell:case:balance_gain_with_latency``).
+     - The sensor bench at VDD ±5%: at tt the sensors take 34.4 ns and 28.1
+       ns at 1.14 V against 18.0 ns at 1.2 V. The loop model of ``make
+       loop-model`` (``doc/loop.rst``) reads the sensor and replica tables at
+       1.14 V and 1.26 V at every corner and finds the gain at most 0.44
+       where a pair move can be made (R4-3). The loop run is not built yet
+       (``hilowell:case:balance_gain_with_latency``).
    * - R4-5
      - major
      - Weighting the fast well's half made the P-well half heavy under PSLOW
        at fs after an overshoot, and the delay left the band by 1.4 ns.
      - The weight is by well: the N-well half is about 2.4 times the P-well
        half in delay terms.
-     - The control bench and the loop model at fs. Not built yet
-       (``hilowell:case:weighted_pair_move``).
+     - The control bench and the loop model at fs. The control bench is not
+       built yet (``hilowell:case:weighted_pair_move``). The loop model of
+       ``make loop-model`` (``doc/loop.rst``) weights by well in either
+       state, with the P-well half at 8.8 uA and the N-well half at 47.4 uA.
+       Its fs run acts only on NSLOW and BALANCED, so the state after an
+       overshoot is not reached there.
 
 Above-threshold sensor study
 ----------------------------
@@ -520,7 +565,10 @@ of its changes to the plan.
      - A case ends 2 comparisons after LOCK returns, at most 40, and the
        10.2 MHz case starts from reset.
      - The three loop cases. Not built yet. They come with the whole
-       generator.
+       generator. In the loop model of ``make loop-model`` (``doc/loop.rst``)
+       LOCK returns at comparison 21 in the 10.2 MHz case from reset and 16
+       comparisons after the stretch of a 50 ns reset at tt, and does not
+       return within 40 in the fs sag (finding H-1).
    * - R5-2
      - blocking
      - A fs run ending 16 comparisons after LOCK reads rows 3, 5 and 6 while
@@ -528,8 +576,11 @@ of its changes to the plan.
      - A run ends 16 comparisons after the later of LOCK and the last pair
        move, at most 90 comparisons, and rows 3, 5 and 6 come from the last
        10.
-     - The loop run at fs and the behavioural model. Not built yet
-       (``hilowell:case:run_end_after_balance``).
+     - The loop run at fs and the behavioural model. The loop run is not
+       built yet (``hilowell:case:run_end_after_balance``). The loop model of
+       ``make loop-model`` (``doc/loop.rst``) ends each run by this rule: 32,
+       44 and 67 comparisons at tt, sf and fs, where the fs run's last pair
+       move is at comparison 51, and 60 at ss and ff.
    * - R5-3
      - blocking
      - The thcomp bench at its fine step cost 12 to more than 30 CPU minutes
@@ -582,6 +633,64 @@ of its changes to the plan.
      - The fs loop run at both steps and the loop runs' CPU minutes in CI.
        Not built yet.
 
+Held-out loop model
+-------------------
+
+DR-15 to DR-17 come from a behavioural model of the rule table kept apart from
+the project, run on the extracted replica over the well grid and on the
+sensor bench's grid. The project's own loop model (``make loop-model``,
+``doc/loop.rst``) was built afterwards and run on the project's tables. The
+two models were not compared with each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - DR-15
+     - minor
+     - At ss the comparator reads PSLOW. Once VNW reaches its forward clamp
+       no P-well forward move is allowed, since the fast well is never moved
+       forward, so the delay stays about 7% long with VPW short of its clamp.
+     - The plan's end-state table is corrected. The rule stays, because the
+       control cannot tell ss from sf and fs. ``lock_ss`` is a stretch row.
+     - The loop model at ss: VNW reaches its forward clamp at comparison 28,
+       and the run ends at 60 with VPW at 0.280 V, VNW at 0.840 V, PSLOW set
+       and the delay 7.4% long. The loop run at ss is not built yet.
+   * - DR-16
+     - minor
+     - A pair-move ratio of 2.4 leaves the delay unchanged only near
+       VNW = 1.2 V. Along the fs approach the N-well slope falls, so each
+       capped pair move shortens the delay and it drifts to the short edge of
+       the band.
+     - The loop model chooses the ratio over the whole approach.
+     - The loop model at fs. The replica's slope ratio there grows from 2.40
+       at the first pair move to 3.36 at the last, and the least-squares P-well
+       current over the run's pair moves is 8.8 uA against 47.4 uA, 3.78 in
+       tt delay terms, since a VNW step also lifts VPW through the junction.
+       Each pair move then changes the delay by −0.043 ns to +0.045 ns,
+       against −0.163 ns to −0.042 ns with 2.4. The fs loop run is not
+       built yet.
+   * - DR-17
+     - major
+     - With the island's well capacitance a 5 ns pulse cap gives 18.3 mV on
+       the N-well and 19.0 mV on the P-well at 27 °C, under 1 mV inside the
+       20 mV that the clamp margins assume.
+     - The loop model sizes the cap and the currents for a largest step of
+       at most 17 mV at 27 °C.
+     - The loop model sets the cap at 4.0 ns, which gives 14.6 mV on VNW and
+       15.3 mV on VPW at the delay-move currents, so that the cap and the
+       pump current may run 10% long together and stay within 17 mV (the
+       cap alone may reach 4.4 ns). These are the largest steps of every
+       corner's run. ``tests/test_loopmodel.py`` checks the cap in both
+       orders of the currents, with a cap 0.05 ns longer past the limit. The
+       control bench's cap width at tt, ss and ff and the clamp bench are not
+       built yet.
+
 Project findings
 ----------------
 
@@ -607,7 +716,12 @@ Project findings
        expects LOCK low during the sag. The specification's rows run at
        nominal supplies, so none of them fails.
      - ``make study`` (``fs_sag_best_delay_ns``). The loop case stays pending
-       under ``hilowell:case:vdd_step_after_lock``.
+       under ``hilowell:case:vdd_step_after_lock``. The loop model of ``make
+       loop-model`` (``doc/loop.rst``) runs the sag from its fs lock point
+       with the sensor and replica tables at 1.14 V. The P-well clamp flag
+       rises, VNW moves toward VDD down to 1.162 V, 22 mV above the sagged VDD, and the
+       delay stays at 104.70 ns, so LOCK does not return within the case's 40
+       comparisons.
    * - H-2
      - major
      - The plan's sensing cell is a skewed inverter whose weak device fights
@@ -634,8 +748,10 @@ Project findings
        The loop's last steps near balance and the clamp comparator's offset
        must stay below 12.8 mV.
      - ``fs_balance_inside_clamp`` (at least 0 mV) in CI, 29.3 mV. The loop
-       model and the loop run at fs are not built yet
-       (``hilowell:case:fs_balance_near_clamp``).
+       model of ``make loop-model`` (``doc/loop.rst``) ends the fs approach
+       33.3 mV below the clamp with its last steps at most 2.5 mV on VPW and
+       6.8 mV on VNW. The loop run at fs and the clamp comparator are not
+       built yet (``hilowell:case:fs_balance_near_clamp``).
    * - H-4
      - minor
      - At ff_hot the sensors take 1.4 ns and 0.8 ns, so 5% of the shorter is

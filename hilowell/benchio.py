@@ -18,6 +18,17 @@ def number(word, line_number, line):
     return value
 
 
+def tagged_lines(text, fields):
+    """(line number, tag, numbers) of every line whose first word is a tag of fields, which gives its count."""
+    for line_number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] not in fields:
+            continue
+        if len(words) != fields[words[0]] + 1:
+            raise BenchError(f"line {line_number}: '{line.strip()}' needs {fields[words[0]]} numbers")
+        yield line_number, words[0], [number(word, line_number, line.strip()) for word in words[1:]]
+
+
 def read_log(argv, index=0):
     """The text of the path given, else of $SIGNOFF_DIR/run.log."""
     path = argv[index] if len(argv) > index else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")

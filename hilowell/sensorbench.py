@@ -12,11 +12,10 @@ edge is not measured, and only the zero-bias, window and relaunch figures
 are given.
 """
 
-import math
 import sys
 from dataclasses import dataclass, field
 
-from .benchio import BenchError, print_figures, read_log
+from .benchio import BenchError, print_figures, read_log, tagged_lines
 
 WINDOW_NS = 170.0           # the comparator decides within this of each launch
 GRID_WINDOW_NS = 400.0
@@ -58,19 +57,7 @@ NEEDS = {"sensors": ("supply", "grid_edges", "zero", "edge", "grid", "window"),
 
 def parse(text, kind="sensors"):
     bench = Bench()
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0] not in FIELDS:
-            continue
-        tag = words[0]
-        if len(words) != FIELDS[tag] + 1:
-            raise BenchError(f"line {number}: '{line.strip()}' needs {FIELDS[tag]} numbers")
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise BenchError(f"line {number}: '{line.strip()}' holds something that is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"line {number}: '{line.strip()}' holds a value that is not finite")
+    for number, tag, values in tagged_lines(text, FIELDS):
         if tag == "supply":
             bench.supply = values[0]
         elif tag == "grid_edges":

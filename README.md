@@ -15,7 +15,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Eve
 | ngspice 45 | the benches and the sizing runs |
 | Magic, Netgen, KLayout | called by `signoff` |
 | sky130A under `$PDK_ROOT` | devices, rules and models |
-| Python 3.11 | the package; `make` installs klayout and pytest from PyPI into `build/venv`, and `make sensors` adds matplotlib |
+| Python 3.11 | the package; `make` installs klayout and pytest from PyPI into `build/venv`, and `make sensors` and `make loop-model` add matplotlib |
 
 ## What is built
 
@@ -54,13 +54,15 @@ The replica's sign-off figures come from `benches/replica.sp` on the extracted n
 
 The following targets are run by hand, outside sign-off and CI. `make sensors` runs the sensor bench at every corner and at tt with VDD ±5%, and the lock-point bench at fs, and writes the tables and plots of `doc/sensors.rst`. `make thcomp-dead-band` runs the search bench at first edges of 6, 18 and 47 ns at tt, sf, fs, ss, ff, ss_cold and ff_hot, writes the dead band to `doc/thcomp_dead_band.rst`, and prints the figures of the cases bench at ss_cold and ff_hot. `make pfd-steps` runs the pfd bench at its 0.2 ns maximum step and at 0.5 ns at tt and ss_cold, reads each log with `hilowell.pfdbench` rather than by the verdict of `signoff sim`, and prints the figures of both steps and the change of the pulses between them. `make study` runs the plan studies of `benches/buffer_headroom.sp` and `benches/replica_sag.sp` and prints their figures. The sizing of the replica, Equation 2 of the paper and the pump currents are in `doc/sizing.rst`, written by `make sizing`.
 
-The datasheets are `doc/replica.rst`, `doc/sensors.rst` and `doc/logic.rst`, and the design review table is `doc/design_review.rst`.
+The loop is sized with a behavioural model (`hilowell.loopmodel`) before the control and pumps are drawn. It applies the rule table once per comparison to tables that the project's benches measured: the replica delay and both sensor delays over the sensor bench's grid of VPW and VNW, the PFD's gain and offset, and the comparator's dead band. `make loop-data` runs `benches/replica_grid.sp` (the extracted replica with its tap load) and the sensor bench over that grid at tt, sf, fs, ss and ff with VDD and VDDR at 1.14, 1.2 and 1.26 V, and the pfd bench at the five corners, and writes the tables to `doc/loop_data/`. `make loop-model` sizes the pump currents, the pulse cap and the pair-move currents with the model, checks one of its steps against the replica grid bench, and writes `doc/loop.rst`, its plot and `hilowell/loop_sizing.toml`, which the control and the pumps read.
+
+The datasheets are `doc/replica.rst`, `doc/sensors.rst`, `doc/logic.rst` and `doc/loop.rst`, and the design review table is `doc/design_review.rst`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `hilowell/` | the package: `tech`, `devices`, `primitives`, `rowcell`, `sensors`, `logic`, `blocks`, `cells`, `sweep`, `netlist`, `sizing`, `sensorbench`, `sensordoc`, `logicbench`, `pfdbench`, `thcompdeck`, `thcompbench`, `build` |
+| `hilowell/` | the package: `tech`, `devices`, `primitives`, `rowcell`, `sensors`, `logic`, `blocks`, `cells`, `sweep`, `netlist`, `sizing`, `sensorbench`, `sensordoc`, `logicbench`, `pfdbench`, `thcompdeck`, `thcompbench`, `loopdata`, `loopmodel`, `loopdoc`, `build` |
 | `schematics/` | SPICE subcircuits of every cell |
 | `benches/` | ngspice decks |
 | `signoff/` | `bbgen.toml`, the specification's limits files and `pending` |

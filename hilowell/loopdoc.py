@@ -251,7 +251,7 @@ def bench_point(log, after):
 # cost of the loop run
 
 def cpu_minutes(comparisons, transistors):
-    """The plan's cost law at 0.5 ns with the corners sharing the machine: stretch plus the comparisons."""
+    """Estimated CPU minutes of a loop run at a 0.5 ns step with the corners sharing the machine."""
     per_us = 0.58 * (0.127 * transistors - 6.5)
     stretch = 0.68 * (0.254 * transistors + 16)
     return (stretch + per_us * comparisons * 0.2) / 60
@@ -398,11 +398,12 @@ def rst(data, sizing, runs, gain_table, found, hand, point):
     length_rows.append(("total", sum(counts)) + tuple(f"{sum(cpu_minutes(count, size) for count in counts):.1f}"
                                                      for size in CPU_TRANSISTORS))
     lines += ["Loop run length", "---------------", "",
-              "The plan's cost law for the loop run at a 0.5 ns step, with the corners sharing the machine, is "
+              "The CI budget section of *hilowell architecture* gives the cost of a loop run at a 0.5 ns step, "
+              "with the corners sharing the machine, as "
               "0.58 x (0.127 T - 6.5) CPU s per simulated us and 0.68 x (0.254 T + 16) CPU s for the 2 us "
               "stretch, with T the transistors beside the replica. The table gives it at 650 transistors, where "
-              "the plan's loop line of 47 CPU minutes holds, and at the budget's 800. These are estimates from "
-              "the plan's law, not measurements.", ""]
+              "the budget's loop line of 47 CPU minutes holds, and at the limit of 800. These are estimates from "
+              "that law, not measurements.", ""]
     lines += simple(["Corner", "Comparisons"] + [f"CPU minutes at T = {size}" for size in CPU_TRANSISTORS],
                     length_rows)
 

@@ -31,7 +31,7 @@ NW_FORWARD_CLAMP = 0.84
 NW_REVERSE_CLAMP = 1.88
 ABOVE_VDD = 0.03
 
-# limits of the specification and of the plan
+# limits of the specification, and the step and gain that the loop is sized to
 VPW_MIN, VPW_MAX = 0.0, 0.40
 VNW_MIN, VNW_MAX = 0.80, 1.95
 STEP_LIMIT_MV = 17.0         # largest step at 27 C

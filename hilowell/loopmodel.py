@@ -424,7 +424,7 @@ def rule_table(state, delay_state, flags, pulse, sensor_pulse, sizing):
             return wanted, [], False
         pair_current = {NW: sizing.pair_nw_ua, PW: sizing.pair_pw_ua}
         wanted = [(slow, FORWARD, sensor_pulse, pair_current[slow]), (fast, REVERSE, sensor_pulse, pair_current[fast])]
-        if blocked(flags, slow, FORWARD) or blocked(flags, fast, REVERSE):
+        if blocked(flags, slow, FORWARD) or blocked(flags, fast, REVERSE) or sensor_pulse <= 0:
             return wanted, [], False
         return wanted, wanted, True
     if delay_state == "band":
@@ -545,7 +545,7 @@ def figures(corner, data, sizing, steps, state):
     last = points[-10:]
     settle = None
     for step in steps:
-        inside = abs(step.delay_ns - REFERENCE_NS) <= SETTLE_BAND_PCT
+        inside = abs(step.delay_ns - REFERENCE_NS) / REFERENCE_NS * 100 <= SETTLE_BAND_PCT
         if inside and settle is None:
             settle = step.index
         elif not inside:
@@ -567,7 +567,7 @@ def figures(corner, data, sizing, steps, state):
         "settle_us": None if settle is None else STRETCH_US + (settle - 1) * 1000.0 / (CLK_MHZ * 500),
         "lock_end": steps[-1].lock,
         "lock_flag_ok": steps[-1].lock and not any(
-            step.lock and abs(step.delay_ns - REFERENCE_NS) > SETTLE_BAND_PCT for step in steps),
+            step.lock and abs(step.delay_ns - REFERENCE_NS) / REFERENCE_NS * 100 > SETTLE_BAND_PCT for step in steps),
         "step_nw_mv": max([abs(step.dvnw_mv) for step in steps] + [0.0]),
         "step_pw_mv": max([abs(step.dvpw_mv) for step in steps] + [0.0]),
         "ripple_vnw_mv": 1000 * (max(v for _, v in last) - min(v for _, v in last)),

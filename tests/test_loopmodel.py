@@ -420,3 +420,16 @@ def test_gap_and_ripple_take_the_worst_of_the_last_ten(order):
     found = lm.figures(item, data_of(item), SIZING, steps, state)
     assert found["sensor_gap_pct"] == pytest.approx(abs(lm.gap_pct(item, 0.1, 1.2)))
     assert found["ripple_vpw_mv"] == pytest.approx(100.0)
+
+
+def test_held_state_without_a_pulse_makes_no_pair_move():
+    wanted, moves, pair = lm.rule_table(lm.NSLOW, "band", flags(), 0.5, 0.0, SIZING)
+    assert moves == [] and not pair and len(wanted) == 2
+
+
+@pytest.mark.parametrize("delay, settled", [(109.9, True), (110.1, False)])
+def test_settling_band_just_inside_and_past(delay, settled):
+    item = flat(delay)
+    held = replace(SIZING, i_nw_ua=0.0, i_pw_ua=0.0)
+    steps, state = lm.simulate(item, data_of(item), held, count=5, end_after=None)
+    assert (lm.figures(item, data_of(item), held, steps, state)["settle_us"] is not None) is settled

@@ -248,6 +248,11 @@ def bench_point(log, after):
     return point[2]
 
 
+def agree(model_ns, bench_ns):
+    if abs(bench_ns - model_ns) > CHECK_TOLERANCE_NS:
+        raise lm.ModelError(f"the model reads {model_ns:.3f} ns and the bench {bench_ns:.3f} ns at the check point")
+
+
 # cost of the loop run
 
 def cpu_minutes(comparisons, transistors):
@@ -546,8 +551,7 @@ def main(argv=None):
         gain_table = gains(data, sizing, runs)
         after, before_ns, after_ns = check_point(data, sizing)
         bench_ns = bench_point(log, after)
-        if abs(bench_ns - after_ns) > CHECK_TOLERANCE_NS:
-            raise lm.ModelError(f"the model reads {after_ns:.3f} ns and the bench {bench_ns:.3f} ns at the check point")
+        agree(after_ns, bench_ns)
         found = cases(data, sizing, runs)
         (doc / "loop.rst").write_text(rst(data, sizing, runs, gain_table, found, hand_steps(data, sizing),
                                           ((after, before_ns, after_ns), bench_ns)))

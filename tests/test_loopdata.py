@@ -39,3 +39,11 @@ def test_garbled_grid_fails(text, message):
 def test_tables_fail_on_a_missing_run(tmp_path):
     with pytest.raises(BenchError, match="No such file"):
         loopdata.tables(tmp_path, tmp_path / "doc")
+
+
+def test_tables_fail_on_a_run_at_the_wrong_supply(tmp_path):
+    where = loopdata.log_path(tmp_path, "replica_grid", "tt", 1.14)
+    where.parent.mkdir(parents=True)
+    where.write_text("supply 1.2\nreplica 0 0.80 101.5\nreplica 0 0.85 103.0\nreplica 0.05 0.80 99.0\nreplica 0.05 0.85 98\n")
+    with pytest.raises(BenchError, match="not 1.14 V"):
+        loopdata.tables(tmp_path, tmp_path / "doc")

@@ -433,3 +433,14 @@ def test_settling_band_just_inside_and_past(delay, settled):
     held = replace(SIZING, i_nw_ua=0.0, i_pw_ua=0.0)
     steps, state = lm.simulate(item, data_of(item), held, count=5, end_after=None)
     assert (lm.figures(item, data_of(item), held, steps, state)["settle_us"] is not None) is settled
+
+
+@pytest.mark.parametrize("model, bench", [(99.700, 99.651), (99.651, 99.700)])
+def test_bench_agreement_just_inside(model, bench):
+    loopdoc.agree(model, bench)
+
+
+@pytest.mark.parametrize("model, bench", [(99.700, 99.649), (99.649, 99.700)])
+def test_bench_agreement_just_past_fails(model, bench):
+    with pytest.raises(lm.ModelError, match="check point"):
+        loopdoc.agree(model, bench)

@@ -6,7 +6,8 @@ vpw vpw 0 dc 0
 vddr vddr 0 dc {vdd}
 vclk clk 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 vreset reset_n 0 pwl(0 0 10n 0 10.1n {vdd})
-xdivider clk reset_n p launch rn vdd vss divider
+* without the control the counter is never cleared, and it runs on after the stretch, which leaves RN high
+xdivider clk reset_n vdd p launch rn q2 q4 vdd vss divider
 xreplica p r tap vddr vss vnw vpw replica
 xpfd p r tap rn long short flag vdd vss pfd
 

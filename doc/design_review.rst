@@ -210,9 +210,9 @@ until its run is.
        is still 104.38 ns. The fix is therefore not enough, and finding H-1
        below remains open. The loop model of ``make loop-model``
        (``doc/loop.rst``) runs the case from its own fs lock point (VPW 0.337
-       V, VNW 1.683 V) with the tables at 1.14 V. The P-well clamp flag rises
+       V, VNW 1.682 V) with the tables at 1.14 V. The P-well clamp flag rises
        at comparison 4 and VNW moves toward VDD from comparison 12, down to
-       1.162 V, but the delay stays at 104.70 ns and LOCK does not return
+       1.161 V, but the delay stays at 104.70 ns and LOCK does not return
        within 40 comparisons.
    * - R2-3
      - blocking
@@ -328,8 +328,8 @@ is not.
        (``hilowell:case:weighted_pair_move``). In the loop model of ``make
        loop-model`` (``doc/loop.rst``) the P-well half runs at 8.8 uA against
        the N-well half's 47.4 uA (3.78 in tt delay terms), and the fs run
-       locks at comparison 35 and balances at 52 with a gap of 4.0%.
-       Unweighted it balances at 86 and does not lock within 90 comparisons.
+       locks at comparison 35 and balances at 55 with a gap of 4.1%.
+       Unweighted it balances at 87 and does not lock within 90 comparisons.
        The built sensors take 15.2 ns at the fs lock point
        (``benches/lockpoint.sp``), so a 10% gap gives 1.5 ns of pulse, short
        of the cap. They were kept short for the gain of R4-3 and the window
@@ -414,8 +414,8 @@ was run at every corner.
        (``fs_balance_inside_clamp`` in CI): the lock point is VPW 0.341 V and
        VNW 1.703 V, 29.3 mV below the P-well clamp (finding H-3). The loop
        model of ``make loop-model`` (``doc/loop.rst``) ends the fs approach
-       at VPW 0.337 V, 33.3 mV below the clamp, with its last five pair moves
-       at most 2.5 mV on VPW and 6.8 mV on VNW, and the clamp flag is never
+       at VPW 0.337 V, 33.4 mV below the clamp, with its last five pair moves
+       at most 1.7 mV on VPW and 4.7 mV on VNW, and the clamp flag is never
        raised. The loop run at fs is not built yet
        (``hilowell:case:fs_balance_near_clamp``).
 
@@ -466,9 +466,13 @@ R4-1 to R4-5 were found by re-running the study's sensors at −40 °C and at VD
      - The loop model at every corner and the loop run at fs. The loop run is
        not built yet (``hilowell:case:balance_gain_with_latency``). The
        comparator takes its state at the fall of LAUNCH and holds it for the
-       next period, so the control reads the state of the period before, and
-       the loop model of ``make loop-model`` (``doc/loop.rst``) does the
-       same. Where a pair move can be made, the balance gain (sensor
+       next period, so the control reads the state of the period before.
+       The pump control stores no sensor pulse, so it is drawn to make the
+       pair move on the comparator's live PULSE, gated by the band state of
+       the comparison before, and only the pair move's direction is a period
+       late. The loop model of ``make loop-model`` (``doc/loop.rst``) does
+       the same, and there the gain must pass 1 before a pair move carries
+       the gap past zero. Where a pair move can be made, the balance gain (sensor
        difference removed per ns of sensor pulse) is at most 0.18 over the fs
        run's pair moves at 1.2 V and 0.35 with the 1.14 V tables, and 0.44 at
        tt's end state at 1.14 V, which sets the limit's margin. At the end
@@ -579,8 +583,8 @@ of its changes to the plan.
      - The loop run at fs and the behavioural model. The loop run is not
        built yet (``hilowell:case:run_end_after_balance``). The loop model of
        ``make loop-model`` (``doc/loop.rst``) ends each run by this rule: 32,
-       44 and 67 comparisons at tt, sf and fs, where the fs run's last pair
-       move is at comparison 51, and 60 at ss and ff.
+       44 and 70 comparisons at tt, sf and fs, where the fs run's last pair
+       move is at comparison 54, and 60 at ss and ff.
    * - R5-3
      - blocking
      - The thcomp bench at its fine step cost 12 to more than 30 CPU minutes
@@ -672,8 +676,8 @@ two models were not compared with each other.
        at the first pair move to 3.36 at the last, and the least-squares P-well
        current over the run's pair moves is 8.8 uA against 47.4 uA, 3.78 in
        tt delay terms, since a VNW step also lifts VPW through the junction.
-       Each pair move then changes the delay by −0.043 ns to +0.045 ns,
-       against −0.163 ns to −0.042 ns with 2.4. The fs loop run is not
+       Each pair move then changes the delay by −0.041 ns to +0.045 ns,
+       against −0.160 ns to −0.040 ns with 2.4. The fs loop run is not
        built yet.
    * - DR-17
      - major
@@ -719,7 +723,7 @@ Project findings
        under ``hilowell:case:vdd_step_after_lock``. The loop model of ``make
        loop-model`` (``doc/loop.rst``) runs the sag from its fs lock point
        with the sensor and replica tables at 1.14 V. The P-well clamp flag
-       rises, VNW moves toward VDD down to 1.162 V, 22 mV above the sagged VDD, and the
+       rises, VNW moves toward VDD down to 1.161 V, 21 mV above the sagged VDD, and the
        delay stays at 104.70 ns, so LOCK does not return within the case's 40
        comparisons.
    * - H-2
@@ -749,8 +753,8 @@ Project findings
        must stay below 12.8 mV.
      - ``fs_balance_inside_clamp`` (at least 0 mV) in CI, 29.3 mV. The loop
        model of ``make loop-model`` (``doc/loop.rst``) ends the fs approach
-       33.3 mV below the clamp with its last steps at most 2.5 mV on VPW and
-       6.8 mV on VNW. The loop run at fs and the clamp comparator are not
+       33.4 mV below the clamp with its last steps at most 1.7 mV on VPW and
+       4.7 mV on VNW. The loop run at fs and the clamp comparator are not
        built yet (``hilowell:case:fs_balance_near_clamp``).
    * - H-4
      - minor

@@ -113,6 +113,9 @@ Divider
    * - RESET_N
      - input
      - asynchronous reset, active low
+   * - CLRN
+     - input
+     - asynchronous clear of the counter, active low, from the pump control
    * - P
      - output
      - CLK divided by two, high for one CLK period and low for the next
@@ -122,18 +125,34 @@ Divider
    * - RN
      - output
      - internal reset, active low
+   * - Q2
+     - output
+     - counter bit of weight 4
+   * - Q4
+     - output
+     - counter bit of weight 16
    * - VDD, VSS
      - supply
      - 1.2 V core supply and ground
 
 P toggles on each rising edge of CLK, so it is high for exactly one CLK period
-whatever the CLK duty cycle, and it is held low while RN is low. A low
-RESET_N clears a five-bit ripple counter at once, which pulls RN low. The
-counter counts the rising edges of CLK while RESET_N is high and stops at 20,
-where RN rises, so the internal reset lasts 20 CLK periods (2 us) after
-RESET_N rises however short the external pulse was. P rises at the next
-rising edge of CLK. The counter is free after the stretch, so the lock
-counter of the pump control can share it.
+whatever the CLK duty cycle, and it is held low while RN is low. RN is buffered
+from a latch of two nand2 gates. A low RESET_N clears the latch at once,
+which pulls RN low, and clears a five-bit ripple counter. The counter counts
+the rising edges of LAUNCH, which follows CLK while P is held low, so after
+RESET_N rises it counts the edges of CLK. At a count of 20 Q4 and Q2 are high
+together and set the latch, and RN rises. The internal reset therefore lasts
+20 CLK periods (2 us) after RESET_N rises, however short the external pulse
+was, and P rises at the next rising edge of CLK. No state that the counter
+passes through below 20 has both bits high, so the decode does not glitch.
+
+After the stretch the counter serves the pump control as its lock counter.
+It counts on at one rising edge of LAUNCH in each P period, and it is cleared
+while CLRN or RESET_N is low. Q2 rises at the fourth rising edge of LAUNCH
+after a clear and Q4 at the sixteenth. Only RESET_N clears the latch, and
+neither a clear by CLRN nor a later count of 20 moves RN. With CLRN tied high,
+as in ``benches/pfd.sp``, the counter wraps every 32 P periods and RN stays
+high.
 
 LAUNCH is the OR of P and CLK. It rises with P, and it falls at the falling
 edge of CLK in the low half of P, so a 50% CLK gives the threshold comparator

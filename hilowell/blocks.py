@@ -150,7 +150,9 @@ def logic_row(layout, name, instances, pins, caps=(), quiet=()):
         for port, net in instance.nets.items():
             if port not in RAILS:
                 count[net] = count.get(net, 0) + 1
+    # a net with capacitors is wired even from one port, since the capacitors' riser joins it
     wired = {net for net, n in count.items() if n > 1 or net in pins or net in RAILS}
+    wired |= {group.net for group in caps}
     requests, track_y = [], {}
     for instance in instances:
         cell = drawn[instance.cell]
@@ -274,15 +276,17 @@ def wire(name, cell, *nets):
 
 
 def divider():
-    return [wire("c0", "dffr", "qn0", "count", "RESET_N", "q0", "qn0"),
-            wire("c1", "dffr", "qn1", "qn0", "RESET_N", "q1", "qn1"),
-            wire("c2", "dffr", "qn2", "qn1", "RESET_N", "q2", "qn2"),
-            wire("c3", "dffr", "qn3", "qn2", "RESET_N", "q3", "qn3"),
-            wire("c4", "dffr", "qn4", "qn3", "RESET_N", "q4", "qn4"),
-            wire("done", "nand2", "q4", "q2", "done_n"),
-            wire("run", "inv_2", "done_n", "RN"),
-            wire("gate", "nand2", "CLK", "done_n", "count_n"),
-            wire("count", "inv_1", "count_n", "count"),
+    return [wire("c0", "dffr", "qn0", "LAUNCH", "crn", "q0", "qn0"),
+            wire("c1", "dffr", "qn1", "qn0", "crn", "q1", "qn1"),
+            wire("c2", "dffr", "qn2", "qn1", "crn", "Q2", "qn2"),
+            wire("c3", "dffr", "qn3", "qn2", "crn", "q3", "qn3"),
+            wire("c4", "dffr", "qn4", "qn3", "crn", "Q4", "qn4"),
+            wire("clear", "nand2", "RESET_N", "CLRN", "crn_n"),
+            wire("crn", "inv_1", "crn_n", "crn"),
+            wire("done", "nand2", "Q4", "Q2", "done_n"),
+            wire("set", "nand2", "done_n", "run_n", "run"),
+            wire("hold", "nand2", "RESET_N", "run", "run_n"),
+            wire("run", "inv_2", "run_n", "RN"),
             wire("toggle", "dffr", "pn", "CLK", "RN", "P", "pn"),
             wire("launch", "nor2", "P", "CLK", "launch_n"),
             wire("drive", "inv_2", "launch_n", "LAUNCH")]
@@ -336,15 +340,117 @@ def thcomp():
             wire("ramps", "ramps", "launch_n", "go", "halt", "halt_n", "done", "v1", "v2")]
 
 
+def rules(pair="MP"):
+    """The control's rule table on the move pulses ML (delay long), MS (delay short) and the pair move.
+
+    Each pump switch is one gate on the pulses, the threshold state and the
+    block flags, with the replacement rules of the plan's section Operation;
+    the keeper latch closes on a wanted P-well reverse move while KP is high
+    and opens on a P-well forward move.
+    """
+    return [wire("nn", "inv_1", "NSLOW", "nn"),
+            wire("pn", "inv_1", "PSLOW", "pn"),
+            wire("nwfn", "inv_1", "NWF", "nwfn"),
+            wire("pwfn", "inv_1", "PWF", "pwfn"),
+            wire("nwrn", "inv_1", "NWR", "nwrn"),
+            wire("pwrn", "inv_1", "PWR", "pwrn"),
+            wire("rnn", "inv_1", "RN", "rnn"),
+            # a pair move of each state is free when neither of its halves is blocked
+            wire("gn", "nor3", "nn", "PWF", "NWR", "gn"),
+            wire("gp", "nor3", "pn", "NWF", "PWR", "gp"),
+            wire("nf", "fwdgate", "ML", "DECIDED", "nn", "nwfn", "NSLOW", "PWF", "AV", pair, "gp", "nf_n"),
+            wire("nfo", "inv_2", "nf_n", "NW_FWD"),
+            wire("pf", "aoi42", "ML", "DECIDED", "pn", "pwfn", pair, "gn", "pf_n"),
+            wire("pfo", "inv_2", "pf_n", "PW_FWD"),
+            wire("nr", "revgate", "MS", "nwrn", "pn", "PWR", pair, "gn", "nr_n"),
+            wire("nro", "inv_2", "nr_n", "NW_REV"),
+            wire("pr", "revgate", "MS", "pwrn", "nn", "NWR", pair, "gp", "pr_n"),
+            wire("pro", "inv_2", "pr_n", "PW_REV"),
+            wire("ks", "keepgate", "rnn", "KEEP", "KP", "MS", "nn", pair, "PSLOW", "keep_n"),
+            wire("kr", "nor2", "PW_FWD", "keep_n", "KEEP")]
+
+
+def control():
+    """The pump control: the move pulses, the pulse caps, the band latch and the lock counter, with the rule table.
+
+    A delay error (LONG without SHORT, SHORT without LONG, or FLAG while P is
+    low) is delayed by the band; an error still there after the band sets
+    the out-of-band latch and lets the delayed error through whole as the
+    move, cut at the pulse cap. The band latch keeps each comparison's band
+    state through the next period, whose sensor PULSE makes the pair move.
+    The divider's counter counts the comparisons that disagree with LOCK and
+    is cleared by CLRN while they agree.
+    """
+    return rules("PAIR") + [
+        wire("rn", "inv_1", "RN", "rn_n"),
+        # lock: the counter runs while the band state disagrees with LOCK
+        wire("ag", "aoi22", "inb", "lock_n", "inb_n", "LOCK", "agree"),
+        wire("cl", "nand2", "RN", "agree", "CLRN"),
+        wire("lk", "nor4", "Q2", "FLAG", "rn_n", "lock_n", "LOCK"),
+        # set at 16 only after a run in band, so that the count of 20 that ends the stretch cannot set it
+        wire("lkn", "aoi21", "Q4", "inb", "LOCK", "lock_n"),
+        # band state of the comparison, taken while LAUNCH is low
+        wire("ln", "inv_1", "LAUNCH", "launch_n"),
+        wire("band", "bandbit", "oob", "launch_n", "LAUNCH", "rn_n", "inb", "inb_n"),
+        # delay error and its direction
+        wire("sn", "inv_1", "SHORT", "short_n"),
+        wire("lg", "inv_1", "LONG", "long_n"),
+        wire("pb", "inv_1", "P", "pb"),
+        wire("erl", "aoi22", "LONG", "short_n", "FLAG", "pb", "erl_n"),
+        wire("ers", "nand2", "SHORT", "long_n", "ers_n"),
+        wire("er", "nand2", "erl_n", "ers_n", "er"),
+        wire("dir", "nand2", "erl_n", "dir_n", "dir"),
+        wire("dirn", "nand2", "ers_n", "dir", "dir_n"),
+        # the band: two slow inverters whose rising and falling delays are alike
+        wire("d1", "inv_delay", "er", "e1"),
+        wire("d2", "inv_delay", "e1", "erd"),
+        # out of band while the error outlasts the band and throughout the reset, cleared while P and
+        # CLK are high
+        wire("os", "aoi21", "er", "erd", "rn_n", "oset_n"),
+        wire("oc", "nand2", "P", "CLK", "oclr_n"),
+        wire("oob", "nand2", "oset_n", "oob_n", "oob"),
+        wire("oobn", "nand2", "oclr_n", "oob", "oob_n"),
+        # delay move: the delayed error, from its start if the error is still there or the
+        # latch is set, until the pulse cap; each move pulse starts on the series side of a nand and
+        # drives the rule table's gates along the row through a strong inverter
+        wire("dq", "oai21", "erd", "er", "oob", "dreq_n"),
+        wire("dqi", "inv_1", "dreq_n", "dreq"),
+        wire("ml", "nand3", "dreq", "capd_n", "dir", "ml_n"),
+        wire("mlo", "inv_2", "ml_n", "ML"),
+        wire("ms", "nand3", "dreq", "capd_n", "dir_n", "ms_n"),
+        wire("mso", "inv_2", "ms_n", "MS"),
+        # pair move: the sensor pulse after a comparison in band, until the pulse cap
+        wire("pu", "inv_1", "PULSE", "pulse_n"),
+        wire("pq", "nor2", "pulse_n", "inb_n", "preq"),
+        wire("mp", "nand3", "PULSE", "inb", "capp_n", "mp_n"),
+        wire("mpo", "inv_2", "mp_n", "PAIR"),
+        # the pulse caps last, beside their capacitors, so that the nodes they time stay short
+        wire("capd", "pulsecap_ib", "dreq", "IB", "xd", "capd"),
+        wire("capdn", "inv_1", "capd", "capd_n"),
+        wire("capp", "pulsecap", "preq", "IB", "xp", "capp"),
+        wire("cappn", "inv_1", "capp", "capp_n")]
+
+
+# the delay move's cap has a MIM unit beside its own node's wiring; the pair move's cap, whose node
+# carries more wiring, has none
+CONTROL_CAPS = (Caps("xd", 1, 1.0),)
+RULES_PINS = ("ML", "MS", "MP", "NSLOW", "PSLOW", "DECIDED", "PWF", "PWR", "NWF", "NWR", "KP", "AV", "RN",
+              "NW_FWD", "NW_REV", "PW_FWD", "PW_REV", "KEEP", "VDD", "VSS")
+CONTROL_PINS = ("LONG", "SHORT", "FLAG", "P", "CLK", "LAUNCH", "RN", "PULSE", "NSLOW", "PSLOW", "DECIDED",
+                "PWF", "PWR", "NWF", "NWR", "KP", "AV", "IB", "Q2", "Q4",
+                "NW_FWD", "NW_REV", "PW_FWD", "PW_REV", "PAIR", "KEEP", "LOCK", "CLRN", "VDD", "VSS")
+
 THCOMP_CAPS = (Caps("v2", 1, 4.45), Caps("v1", 20, 5.5))
 
 BLOCKS = {
-    "divider": (divider, ("CLK", "RESET_N", "P", "LAUNCH", "RN", "VDD", "VSS")),
+    "divider": (divider, ("CLK", "RESET_N", "CLRN", "P", "LAUNCH", "RN", "Q2", "Q4", "VDD", "VSS")),
     "pfd": (pfd, ("P", "R", "TAP", "RN", "LONG", "SHORT", "FLAG", "VDD", "VSS")),
     "thcomp": (thcomp, ("LAUNCH", "SN", "SP", "RN", "NSLOW", "PSLOW", "BALANCED", "DECIDED", "PULSE",
                         "VDD", "VSS")),
+    "rules": (rules, RULES_PINS),
+    "control": (control, CONTROL_PINS),
 }
-CAPS = {"thcomp": THCOMP_CAPS}
+CAPS = {"thcomp": THCOMP_CAPS, "control": CONTROL_CAPS}
 # the nets that time the ramps, the comparator's outputs and the ramps, which a coupled charge of a
 # fraction of a femtocoulomb would move
 QUIET = {"thcomp": ("v2", "v1", "late", "go", "halt", "ya", "yb")}

@@ -7,9 +7,25 @@ import sys
 from . import blocks, cells, logic, netlist
 
 # cells of the generator beside the replica, held to the plan's transistor budget
-GENERATOR_CELLS = ("divider", "pfd", "thcomp", "sensor_n", "sensor_p")
+GENERATOR_CELLS = ("divider", "pfd", "thcomp", "control", "sensor_n", "sensor_p")
 BUDGET = 800
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_")
+
+
+def joined(lines):
+    """SPICE lines with each continuation line ('+' first) joined to the line before it."""
+    held = None
+    for line in lines:
+        if line.startswith("+"):
+            if held is None:
+                raise ValueError(f"a continuation line with no line before it: {line.strip()}")
+            held += " " + line[1:].strip()
+            continue
+        if held is not None:
+            yield held
+        held = line.rstrip("\n")
+    if held is not None:
+        yield held
 
 
 def transistors(paths):
@@ -22,7 +38,7 @@ def transistors(paths):
     for path in paths:
         name = None
         with open(path) as handle:
-            for line in handle:
+            for line in joined(handle):
                 words = line.split()
                 if not words or words[0].startswith("*"):
                     continue

@@ -127,6 +127,116 @@ def ramps():
             Fet("c1", N, 0.42, L, "V1", "DONE", "VSS"), Fet("c2", N, 0.42, L, "V2", "DONE", "VSS")]
 
 
+def nor3():
+    return [Fet("na", N, 0.42, L, "Y", "A", "VSS"), Fet("nb", N, 0.42, L, "Y", "B", "VSS"),
+            Fet("nc", N, 0.42, L, "Y", "C", "VSS"), Fet("pa", P, 1.68, L, "Y", "A", "m1"),
+            Fet("pb", P, 1.68, L, "m1", "B", "m2"), Fet("pc", P, 1.68, L, "m2", "C", "VDD")]
+
+
+def nand3():
+    return [Fet("na", N, 0.84, L, "Y", "A", "m1"), Fet("pa", P, 0.84, L, "Y", "A", "VDD"),
+            Fet("nb", N, 0.84, L, "m1", "B", "m2"), Fet("pb", P, 0.84, L, "Y", "B", "VDD"),
+            Fet("nc", N, 0.84, L, "m2", "C", "VSS"), Fet("pc", P, 0.84, L, "Y", "C", "VDD")]
+
+
+def nor4():
+    return [Fet("na", N, 0.42, L, "Y", "A", "VSS"), Fet("nb", N, 0.42, L, "Y", "B", "VSS"),
+            Fet("nc", N, 0.42, L, "Y", "C", "VSS"), Fet("nd", N, 0.42, L, "Y", "D", "VSS"),
+            Fet("pa", P, 1.68, L, "Y", "A", "m1"), Fet("pb", P, 1.68, L, "m1", "B", "m2"),
+            Fet("pc", P, 1.68, L, "m2", "C", "m3"), Fet("pd", P, 1.68, L, "m3", "D", "VDD")]
+
+
+def aoi22():
+    """Y = not (A and B or C and D)."""
+    return [Fet("na", N, 0.84, L, "Y", "A", "m1"), Fet("nb", N, 0.84, L, "m1", "B", "VSS"),
+            Fet("nc", N, 0.84, L, "Y", "C", "m2"), Fet("nd", N, 0.84, L, "m2", "D", "VSS"),
+            Fet("pa", P, 1.26, L, "k", "A", "VDD"), Fet("pb", P, 1.26, L, "k", "B", "VDD"),
+            Fet("pc", P, 1.26, L, "Y", "C", "k"), Fet("pd", P, 1.26, L, "Y", "D", "k")]
+
+
+def aoi42():
+    """Y = not (A and B and C and D or E and F)."""
+    return [Fet("pf", P, 1.26, L, "k", "F", "VDD"), Fet("pd", P, 1.26, L, "Y", "D", "k"),
+            Fet("na", N, 0.84, L, "Y", "A", "m1"), Fet("pa", P, 1.26, L, "Y", "A", "k"),
+            Fet("nf", N, 0.84, L, "m4", "F", "VSS"), Fet("pe", P, 1.26, L, "k", "E", "VDD"),
+            Fet("nd", N, 0.84, L, "m3", "D", "VSS"), Fet("pc", P, 1.26, L, "Y", "C", "k"),
+            Fet("ne", N, 0.84, L, "Y", "E", "m4"), Fet("nb", N, 0.84, L, "m1", "B", "m2"),
+            Fet("pb", P, 1.26, L, "Y", "B", "k"), Fet("nc", N, 0.84, L, "m2", "C", "m3")]
+
+
+def revgate():
+    """Y = not (A and B and (C or D) or E and F), the control's reverse moves."""
+    return [Fet("ne", N, 0.84, L, "Y", "E", "m3"), Fet("pe", P, 1.26, L, "k", "E", "VDD"),
+            Fet("nb", N, 0.84, L, "m1", "B", "m2"), Fet("pb", P, 1.26, L, "Y", "B", "k"),
+            Fet("nc", N, 0.84, L, "m2", "C", "VSS"), Fet("pc", P, 1.68, L, "j", "C", "k"),
+            Fet("nd", N, 0.84, L, "m2", "D", "VSS"), Fet("pd", P, 1.68, L, "Y", "D", "j"),
+            Fet("nf", N, 0.84, L, "m3", "F", "VSS"), Fet("pf", P, 1.26, L, "k", "F", "VDD"),
+            Fet("na", N, 0.84, L, "Y", "A", "m1"), Fet("pa", P, 1.26, L, "Y", "A", "k")]
+
+
+def fwdgate():
+    """Y = not (A and (B and C and D or E and F and G) or H and I), the control's N-well forward move."""
+    return [Fet("nd", N, 0.84, L, "m3", "D", "VSS"), Fet("pd", P, 1.68, L, "j", "D", "k"),
+            Fet("ng", N, 0.84, L, "m5", "G", "VSS"), Fet("pg", P, 1.68, L, "Y", "G", "j"),
+            Fet("nf", N, 0.84, L, "m4", "F", "m5"), Fet("pf", P, 1.68, L, "Y", "F", "j"),
+            Fet("nc", N, 0.84, L, "m2", "C", "m3"), Fet("pc", P, 1.68, L, "j", "C", "k"),
+            Fet("nb", N, 0.84, L, "m1", "B", "m2"), Fet("pb", P, 1.68, L, "j", "B", "k"),
+            Fet("ne", N, 0.84, L, "m1", "E", "m4"), Fet("pe", P, 1.68, L, "Y", "E", "j"),
+            Fet("nh", N, 0.84, L, "Y", "H", "m6"), Fet("ph", P, 1.68, L, "k", "H", "VDD"),
+            Fet("ni", N, 0.84, L, "m6", "I", "VSS"), Fet("pi", P, 1.68, L, "k", "I", "VDD"),
+            Fet("na", N, 0.84, L, "Y", "A", "m1"), Fet("pa", P, 1.68, L, "Y", "A", "k")]
+
+
+def keepgate():
+    """Y = not (A or B or C and (D and E or F and G)), the set side of the control's keeper latch."""
+    return [Fet("nc", N, 0.84, L, "Y", "C", "m1"), Fet("pc", P, 1.68, L, "Y", "C", "k2"),
+            Fet("nb", N, 0.42, L, "Y", "B", "VSS"), Fet("pb", P, 1.68, L, "k2", "B", "k1"),
+            Fet("ng", N, 0.84, L, "m3", "G", "VSS"), Fet("pg", P, 1.68, L, "Y", "G", "j"),
+            Fet("na", N, 0.42, L, "Y", "A", "VSS"), Fet("pa", P, 1.68, L, "k1", "A", "VDD"),
+            Fet("ne", N, 0.84, L, "m2", "E", "VSS"), Fet("pe", P, 1.68, L, "j", "E", "k2"),
+            Fet("nf", N, 0.84, L, "m1", "F", "m3"), Fet("pf", P, 1.68, L, "Y", "F", "j"),
+            Fet("nd", N, 0.84, L, "m1", "D", "m2"), Fet("pd", P, 1.68, L, "j", "D", "k2")]
+
+
+def bandbit():
+    """The control's band latch: Q follows not A while CK is high and holds through a weak
+    inverter while it is low, and RNN clears Q."""
+    return [Fet("pa", P, 1.26, L, "m", "A", "VDD"), Fet("pc", P, 1.26, L, "Q", "CKN", "m"),
+            Fet("nc", N, 0.84, L, "k", "CK", "Q"), Fet("na", N, 0.84, L, "k", "A", "VSS"),
+            Fet("clear", N, 0.84, L, "Q", "RNN", "VSS"),
+            Fet("qn", N, 0.42, L, "QN", "Q", "VSS"), Fet("qp", P, 0.84, L, "QN", "Q", "VDD"),
+            Fet("hn", N, 0.42, 2, "Q", "QN", "VSS"), Fet("hp", P, 0.42, 2, "Q", "QN", "VDD")]
+
+
+def oai21():
+    """Y = not (A and (B or C))."""
+    return [Fet("nb", N, 0.84, L, "m", "B", "VSS"), Fet("pb", P, 1.26, L, "k", "B", "VDD"),
+            Fet("nc", N, 0.84, L, "m", "C", "VSS"), Fet("pc", P, 1.26, L, "Y", "C", "k"),
+            Fet("na", N, 0.84, L, "Y", "A", "m"), Fet("pa", P, 0.84, L, "Y", "A", "VDD")]
+
+
+def inv_delay():
+    """A slow inverter whose rising and falling delays are alike, for the control's band."""
+    return [Fet("n", N, 0.42, 0.25, "Y", "A", "VSS"), Fet("p", P, 1.68, 0.15, "Y", "A", "VDD")]
+
+
+def pulsecap():
+    """The pulse cap's delay element: X is held at VDD while REQ is low and falls at the
+    current that VB sets while REQ is high; CAP rises when X passes the inverter's threshold."""
+    return [Fet("pre", P, 0.42, L, "X", "REQ", "VDD"), Fet("sw", N, 0.84, L, "X", "REQ", "m"),
+            Fet("src", N, 0.84, 1, "m", "VB", "VSS"),
+            Fet("capn", N, 0.42, L, "CAP", "X", "VSS"), Fet("capp", P, 0.84, L, "CAP", "X", "VDD")]
+
+
+def pulsecap_ib():
+    """A pulse cap with the diode that the bias current IB sets the current of both pulse caps with.
+
+    The diode has half the width of each cap's current source and 5.5 times its length.
+    """
+    return [Fet("diode", N, 0.42, 5.5, "IB", "IB", "VSS")] + [
+        Fet(fet.name, fet.device, fet.w, fet.l, fet.d, "IB" if fet.g == "VB" else fet.g, fet.s) for fet in pulsecap()]
+
+
 CELLS = {
     "inv_1": (lambda: inverter(0.42, 0.84), ("A", "Y", "VDD", "VSS")),
     "inv_2": (lambda: inverter(0.84, 1.68), ("A", "Y", "VDD", "VSS")),
@@ -150,6 +260,19 @@ CELLS = {
     "statebit": (statebit, ("A", "B", "LN", "YA", "YB", "RN", "RNN", "Q", "QN", "VDD", "VSS")),
     "ramps": (ramps, ("LN", "NONE", "STOP", "STOPN", "DONE", "V1", "V2", "VDD", "VSS")),
     "compare": (compare, ("A", "B", "CKN", "YA", "YB", "VDD", "VSS")),
+    "nor3": (nor3, ("A", "B", "C", "Y", "VDD", "VSS")),
+    "nand3": (nand3, ("A", "B", "C", "Y", "VDD", "VSS")),
+    "nor4": (nor4, ("A", "B", "C", "D", "Y", "VDD", "VSS")),
+    "aoi22": (aoi22, ("A", "B", "C", "D", "Y", "VDD", "VSS")),
+    "aoi42": (aoi42, ("A", "B", "C", "D", "E", "F", "Y", "VDD", "VSS")),
+    "revgate": (revgate, ("A", "B", "C", "D", "E", "F", "Y", "VDD", "VSS")),
+    "fwdgate": (fwdgate, ("A", "B", "C", "D", "E", "F", "G", "H", "I", "Y", "VDD", "VSS")),
+    "keepgate": (keepgate, ("A", "B", "C", "D", "E", "F", "G", "Y", "VDD", "VSS")),
+    "bandbit": (bandbit, ("A", "CK", "CKN", "RNN", "Q", "QN", "VDD", "VSS")),
+    "oai21": (oai21, ("A", "B", "C", "Y", "VDD", "VSS")),
+    "inv_delay": (inv_delay, ("A", "Y", "VDD", "VSS")),
+    "pulsecap": (pulsecap, ("REQ", "VB", "X", "CAP", "VDD", "VSS")),
+    "pulsecap_ib": (pulsecap_ib, ("REQ", "IB", "X", "CAP", "VDD", "VSS")),
 }
 DRAWN_ONLY = ("ramps", "compare")      # parts of a block, with no schematic of their own
 

@@ -139,6 +139,10 @@ def run_case(corner, data, sizing, state, clk_mhz=lm.CLK_MHZ):
     return steps, state, returned
 
 
+def clamp_raised(step):
+    return "pw_forward" in step.flags or "pw_forward" in step.delay_flags
+
+
 def cases(data, sizing, runs):
     found = {}
 
@@ -162,7 +166,7 @@ def cases(data, sizing, runs):
         "steps": steps, "lock": returned, "start": (fs_state.vpw, fs_state.vnw),
         "start_delay_ns": sag.replica.at(fs_state.vpw, fs_state.vnw),
         "end": (state.vpw, state.vnw), "end_delay_ns": sag.replica.at(state.vpw, state.vnw),
-        "clamp_flag": next((step.index for step in steps if "pw_forward" in step.flags), None),
+        "clamp_flag": next((step.index for step in steps if clamp_raised(step)), None),
         "toward_vdd": next((step.index for step in steps
                             if any(move[0] == lm.NW and move[1] == lm.FORWARD for move in step.moves)
                             and step.state == lm.NSLOW), None),
@@ -171,7 +175,7 @@ def cases(data, sizing, runs):
         "lock_end": steps[-1].lock}
 
     # the keeper's closing step: VPW at 19 mV with the keeper open, delay short at tt under BALANCED
-    start = lm.State(vpw=0.019, vnw=tt.supply, keeper=False, decided=lm.BALANCED, pending=(lm.BALANCED, 0.0))
+    start = lm.State(vpw=0.019, vnw=tt.supply, keeper=False, decided=lm.BALANCED, pending=lm.BALANCED)
     step = lm.comparison(tt, data, sizing, start, 1, clk_mhz=9.7)
     found["keeper"] = {"step": step, "after": (start.vpw, start.vnw),
                        "delay_change_ns": tt.replica.at(start.vpw, start.vnw) - step.delay_ns}
@@ -311,6 +315,25 @@ def predictions(runs):
     return rows
 
 
+def pair_end_ns(data, sizing, runs):
+    """Latest end of a pair move's pump pulse after the launch, over the corners' runs."""
+    ends = [0.0]
+    for name in lm.CORNERS:
+        corner = data.corners[name]
+        ends += [min(lm.sensors_at(corner, step.vpw, step.vnw)) + min(step.sensor_pulse_ns, sizing.cap_ns)
+                 for step in runs[name][0] if step.pair]
+    return max(ends)
+
+
+def against_text(runs):
+    counts = {name: runs[name][2]["pairs_against"] for name in lm.CORNERS}
+    made = sum(runs[name][2]["pairs"] for name in lm.CORNERS)
+    if not any(counts.values()):
+        return f"None of the {made} pair moves of the five runs goes against the live difference."
+    listed = ", ".join(f"{count} at {name}" for name, count in counts.items() if count)
+    return f"Of the {made} pair moves of the five runs, {listed} go against the live difference."
+
+
 def corner_rows(runs, gain_table):
     rows = []
     for name in lm.CORNERS:
@@ -342,14 +365,29 @@ def rst(data, sizing, runs, gain_table, found, hand, point):
         "are generated tables in ``doc/loop_data`` and ``doc``, written by ``make loop-data``, ``make "
         "thcomp-dead-band`` and ``python -m hilowell.sizing``. Every figure on this page comes from "
         f"``{COMMAND}``, except where another command is named.", "",
-        "Each comparison reads the delay of the wells at its launch and the threshold state that the comparator "
-        "decided in the period before. The clamp, keeper and VNW-above-VDD flags are taken from the wells "
-        "before the pump pulse. The moves follow the rule table and its replacement rules, and each pulse is "
-        "cut at the pulse cap. A move's charge (current times pulse) is spread over the two wells through "
-        "their loads and the P-well to deep n-well junction between them, so a step on one well moves the "
-        "other by a few percent. With the keeper closed VPW is held at its 5 mV tap. LOCK rises after 16 "
-        "comparisons in band and falls after 4 out of band. Until the comparator has decided a state after "
-        "reset, the table of BALANCED applies without its forward moves. A corner's run starts from reset "
+        "Both moves of a comparison act on the threshold state that the comparator decided in the period "
+        "before, because its window closes after the delay comparison of its own period. When the period "
+        "before was undecided the last decided state is used, and until a state has been decided after reset "
+        "the table of BALANCED applies without its forward moves.", "",
+        "The pair move comes first. The control stores no sensor pulse from one period to the next, so it "
+        "makes the pair move on the comparator's live PULSE, which ends before the delay comparison of the "
+        "same period. PULSE runs from the first sensor edge to the second, or to the end of the window when "
+        "the second does not come, whatever state the period reads, so a BALANCED read still gives its small "
+        "pulse. Neither edge within the window gives no pulse. The pair move is made through the band column "
+        "of the rule table when the delay of the comparison before was in band, so never in the first "
+        "comparison after reset or after a comparison with the tap low. In the corners' runs below every pair "
+        f"move's pulse ends within {pair_end_ns(data, sizing, runs):.1f} ns of the launch, in the first half "
+        "of the replica's flight, so the model reads the comparison's delay at the wells that the pair move "
+        "left. When that delay is long or short the delay move follows through the rule table, and in band "
+        "none is made. A comparison can therefore hold a pair move and then a delay move.", "",
+        "The clamp, keeper and VNW-above-VDD flags are decided before each pump pulse: at the launch for the "
+        "pair move and again at the wells after it for the delay move. Each pulse is cut at the pulse cap. "
+        "A move's charge (current times pulse) is spread over the two wells through their loads and the "
+        "P-well to deep n-well junction between them, so a step on one well moves the other by a few "
+        "percent. The keeper closes on a wanted P-well reverse move below 20 mV, which for a pair move needs "
+        "a pulse, and opens on a P-well forward move. With the keeper closed VPW is held at its 5 mV tap and "
+        "no P-well reverse move is made. LOCK rises after 16 comparisons in band and falls after 4 out of "
+        "band or at a comparison with the tap low. A corner's run starts from reset "
         "(VNW at VDD, VPW at the keeper tap with the keeper closed) and ends 16 comparisons after the later of "
         "LOCK rising and the last pair move, at 90 comparisons at most, and at 60 at ss and ff.", ""]
 
@@ -383,11 +421,18 @@ def rst(data, sizing, runs, gain_table, found, hand, point):
               "rose, and the last pair the comparison of the last pair move. The run is the loop run's length "
               "by the end rule. The gap is the larger sensor delay difference over the last 10 comparisons, "
               "against the mean of the two, and the ripple the well's peak to peak over them. The steps are the "
-              "largest of the run. The gain is the sensor difference that a pair move removes per ns of "
+              "largest single pulse of the run on each well, a pair move or a delay move, since the flags are "
+              "decided again before each. The gain is the sensor difference that a pair move removes per ns of "
               "sensor pulse, at the end state with the sensor tables at 1.2 V, 1.14 V and 1.26 V, and the "
               "largest at any pair move of the run. A gain in parentheses is at an end state whose flags block the "
               "pair move of the state read there, so no balance loop acts there and the limit of 0.5 does not "
-              "bind it.", ""]
+              "bind it.", "",
+              "A pair move's pulse is the live sensor difference and its direction is that of the period "
+              "before. While the difference keeps its sign it therefore falls by the gain at every pair move, "
+              "and a pair move carries it past zero only for a gain above 1. After a crossing the next pair move "
+              "still goes the old way and widens the difference by the same share, so above 1 the balance loop "
+              "rings, and above the square root of 2 (1.41) the ringing grows. The limit of 0.5 leaves a factor "
+              "of 2 to the first crossing. " + against_text(runs), ""]
     lines += simple(["Corner", "Balance", "LOCK", "Last pair", "Run", "VPW (V)", "VNW (V)", "Lock error (%)",
                      "Gap (%)", "Step PW (mV)", "Step NW (mV)", "Ripple PW (mV)", "Ripple NW (mV)",
                      "Gain 1.2 / 1.14 / 1.26 V", "Gain, pair moves"], corner_rows(runs, gain_table))
@@ -461,21 +506,23 @@ def cases_rst(data, sizing, runs, found):
     step = case["step"]
     lines += [f"The keeper's closing step at tt: with VPW at 19 mV, the keeper open, BALANCED held and CLK at "
               f"9.7 MHz the delay reads short, so both wells are to move in reverse and a P-well reverse move is "
-              f"wanted below 20 mV. The keeper closes and VPW steps by {step.dvpw_mv:.1f} mV to "
-              f"{1000 * case['after'][0]:.1f} mV, while VNW rises by {step.dvnw_mv:.1f} mV. Together they move "
+              f"wanted below 20 mV. The keeper closes and VPW steps by {step.delay_dvpw_mv:.1f} mV to "
+              f"{1000 * case['after'][0]:.1f} mV, while VNW rises by {step.delay_dvnw_mv:.1f} mV. Together they move "
               f"the delay by {case['delay_change_ns']:+.3f} ns. The closing step alone, from 20 mV to the 5 mV "
               "tap, moves the delay by the amounts below at each corner's end state.", ""]
     lines += simple(["Corner", "Delay change (ns)"],
                     [(name, f"{value:+.3f}") for name, value in case["closing_ns"].items()])
     fs_steps = runs["fs"][0]
     pairs = [step for step in fs_steps if step.pair]
-    lines += ["The last pair moves of the fs approach, against the P-well clamp at 0.37 V:", ""]
+    lines += ["The last pair moves of the fs approach, against the P-well clamp at 0.37 V. The sensor pulse is "
+              "the live PULSE of the pair move's own period, and the clamp margin is taken after the pair move.",
+              ""]
     lines += simple(["Comparison", "VPW before (V)", "VPW step (mV)", "VNW step (mV)", "Below the clamp after (mV)",
                      "Sensor pulse (ns)"],
-                    [(step.index, f"{step.vpw:.4f}", f"{step.dvpw_mv:.1f}", f"{step.dvnw_mv:.1f}",
-                      f"{1000 * (lm.PW_FORWARD_CLAMP - step.vpw - step.dvpw_mv / 1000):.1f}",
+                    [(step.index, f"{step.vpw:.4f}", f"{step.pair_dvpw_mv:.1f}", f"{step.pair_dvnw_mv:.1f}",
+                      f"{1000 * (lm.PW_FORWARD_CLAMP - step.vpw - step.pair_dvpw_mv / 1000):.1f}",
                       f"{step.sensor_pulse_ns:.2f}") for step in pairs[-5:]])
-    raised = [step.index for step in fs_steps if "pw_forward" in step.flags]
+    raised = [step.index for step in fs_steps if clamp_raised(step)]
     lines += [f"The P-well clamp flag is {'raised at comparisons ' + ', '.join(map(str, raised)) if raised else 'never raised'}"
               " in the fs run.", ""]
     rows = []

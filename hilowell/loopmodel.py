@@ -339,7 +339,8 @@ class State:
     vnw: float
     keeper: bool = True
     decided: str = None        # last threshold state decided since reset
-    pending: tuple = None      # (state, sensor pulse) read in the period before, for this comparison
+    pending: str = None        # threshold state read in the period before, for this comparison
+    last_delay: str = None     # delay state of the comparison before, None after reset
     lock: bool = False
     count_in: int = 0
     count_out: int = 0
@@ -350,19 +351,29 @@ class Step:
     index: int
     vpw: float                 # wells at the launch, before this comparison's moves
     vnw: float
-    delay_ns: float
+    delay_ns: float            # at the wells after the pair move
     pulse_ns: float            # LONG less SHORT
     delay_state: str           # long, short or band
     state: str                 # threshold state used, of the period before
-    sensor_pulse_ns: float
-    gap_pct: float             # the sensors at these wells, against their mean
-    flags: tuple
-    moves: list = field(default_factory=list)       # (well, direction, pulse ns, current uA)
+    sensor_pulse_ns: float     # the comparator's live PULSE of this period
+    gap_pct: float             # the sensors at the launch, against their mean
+    flags: tuple               # at the launch, for the pair move
+    delay_flags: tuple = ()    # after the pair move, for the delay move
+    pair_moves: list = field(default_factory=list)  # (well, direction, pulse ns, current uA)
+    moves: list = field(default_factory=list)       # delay moves
     keeper_closed: bool = False
     pair: bool = False
     lock: bool = False
-    dvpw_mv: float = 0.0
-    dvnw_mv: float = 0.0
+    pair_dvpw_mv: float = 0.0
+    pair_dvnw_mv: float = 0.0
+    delay_dvpw_mv: float = 0.0
+    delay_dvnw_mv: float = 0.0
+
+    def step_mv(self, well):
+        """The larger single pulse's step on ``well``, of the pair move and the delay move."""
+        if well == PW:
+            return max(abs(self.pair_dvpw_mv), abs(self.delay_dvpw_mv))
+        return max(abs(self.pair_dvnw_mv), abs(self.delay_dvnw_mv))
 
 
 def sensors_at(corner, vpw, vnw):
@@ -371,7 +382,11 @@ def sensors_at(corner, vpw, vnw):
 
 
 def threshold_state(corner, vpw, vnw):
-    """(state, sensor pulse in ns), or (None, 0) when neither edge comes within the window."""
+    """(state, PULSE in ns), or (None, 0) when neither edge comes within the window.
+
+    PULSE runs from the first edge to the second, or to the window's end, and
+    a BALANCED read gives its small pulse too.
+    """
     tn, tp = sensors_at(corner, vpw, vnw)
     fast, slow = min(tn, tp), max(tn, tp)
     if fast >= WINDOW_NS:
@@ -379,7 +394,7 @@ def threshold_state(corner, vpw, vnw):
     first = "n" if tn <= tp else "p"
     slow = min(slow, WINDOW_NS)
     if (slow - fast) / fast * 100 < corner.threshold_pct(first, fast):
-        return BALANCED, 0.0
+        return BALANCED, slow - fast
     return (PSLOW if first == "n" else NSLOW), slow - fast
 
 
@@ -436,35 +451,14 @@ def rule_table(state, delay_state, flags, pulse, sensor_pulse, sizing):
     return wanted, [move for move in wanted if not blocked(flags, *move[:2])], False
 
 
-def comparison(corner, data, sizing, state, index, clk_mhz=CLK_MHZ):
-    """Apply one comparison to ``state`` and return its Step."""
-    high_ns = corner.p_high_ns + 1000.0 / clk_mhz - 1000.0 / CLK_MHZ
+def pump_pulse(state, data, sizing, wanted, moves, flags, may_close=True):
+    """Make one pump pulse's moves on ``state``: (moves made, keeper closed, VPW step mV, VNW step mV)."""
     vpw, vnw = state.vpw, state.vnw
-    delay = corner.replica.at(vpw, vnw)
-    flags = flags_of(vpw, vnw, corner.supply)
-    tap_low = delay > 2 * high_ns
-    if tap_low:
-        pulse, delay_state = sizing.cap_ns, "long"
-    else:
-        pulse = corner.pfd_gain * (delay - high_ns) + corner.pfd_offset_ns
-        delay_state = "long" if pulse > BAND_NS else "short" if pulse < -BAND_NS else "band"
-
-    used, sensor_pulse = state.pending if state.pending else (None, 0.0)
-    if used is None:
-        used = state.decided
-    read, read_pulse = threshold_state(corner, vpw, vnw)
-    if read is not None:
-        state.decided = read
-    state.pending = (read, read_pulse)
-
-    step = Step(index, vpw, vnw, delay, pulse, delay_state, used, sensor_pulse, gap_pct(corner, vpw, vnw),
-                tuple(name for name, raised in flags.items() if raised))
-    wanted, moves, step.pair = rule_table(used, delay_state, flags, abs(pulse), sensor_pulse, sizing)
+    closed = False
 
     # the keeper closes on a wanted P-well reverse move below its threshold and opens on a forward one
-    if any(well == PW and direction == REVERSE for well, direction, *_ in wanted) and flags["keeper"]:
-        if not state.keeper:
-            step.keeper_closed = True
+    if may_close and flags["keeper"] and any(well == PW and direction == REVERSE for well, direction, *_ in wanted):
+        closed = not state.keeper
         state.keeper = True
         state.vpw = KEEPER_TAP
     moves = [move for move in moves if not (move[0] == PW and move[1] == REVERSE and state.keeper)]
@@ -478,10 +472,57 @@ def comparison(corner, data, sizing, state, index, clk_mhz=CLK_MHZ):
         sign = -direction if well == NW else direction
         charge[well] += sign * current * width / 1000.0
     dnw, dpw = data.wells.steps(charge[NW], charge[PW], pw_held=state.keeper)
-    step.moves = moves
-    step.dvnw_mv, step.dvpw_mv = 1000 * dnw, 1000 * (state.vpw + dpw - vpw)
     state.vnw += dnw
     state.vpw = KEEPER_TAP if state.keeper else state.vpw + dpw
+    return moves, closed, 1000 * (state.vpw - vpw), 1000 * (state.vnw - vnw)
+
+
+def comparison(corner, data, sizing, state, index, clk_mhz=CLK_MHZ):
+    """Apply one comparison to ``state`` and return its Step.
+
+    The pair move is made at the comparator's live PULSE, ahead of the delay
+    comparison of the same period, because the control stores no pulse. It
+    takes the direction of the period before and is made only when the
+    comparison before was in band. The delay is then read at the wells it
+    left, and a delay move follows when that delay is out of band.
+    """
+    high_ns = corner.p_high_ns + 1000.0 / clk_mhz - 1000.0 / CLK_MHZ
+    vpw, vnw = state.vpw, state.vnw
+    used = state.pending if state.pending is not None else state.decided
+    read, sensor_pulse = threshold_state(corner, vpw, vnw)
+    if read is not None:
+        state.decided = read
+    state.pending = read
+    flags = flags_of(vpw, vnw, corner.supply)
+    step = Step(index, vpw, vnw, None, None, None, used, sensor_pulse, gap_pct(corner, vpw, vnw),
+                tuple(name for name, raised in flags.items() if raised))
+
+    # pair move
+    if state.last_delay == "band":
+        wanted, moves, step.pair = rule_table(used, "band", flags, 0.0, sensor_pulse, sizing)
+        step.pair_moves, closed, step.pair_dvpw_mv, step.pair_dvnw_mv = pump_pulse(
+            state, data, sizing, wanted, moves, flags, may_close=sensor_pulse > 0)
+        step.keeper_closed |= closed
+
+    # delay comparison
+    delay = corner.replica.at(state.vpw, state.vnw)
+    tap_low = delay > 2 * high_ns
+    if tap_low:
+        pulse, delay_state = sizing.cap_ns, "long"
+    else:
+        pulse = corner.pfd_gain * (delay - high_ns) + corner.pfd_offset_ns
+        delay_state = "long" if pulse > BAND_NS else "short" if pulse < -BAND_NS else "band"
+    step.delay_ns, step.pulse_ns, step.delay_state = delay, pulse, delay_state
+
+    # delay move, on flags decided again after the pair move
+    flags = flags_of(state.vpw, state.vnw, corner.supply)
+    step.delay_flags = tuple(name for name, raised in flags.items() if raised)
+    if delay_state != "band":
+        wanted, moves, _ = rule_table(used, delay_state, flags, abs(pulse), 0.0, sizing)
+        step.moves, closed, step.delay_dvpw_mv, step.delay_dvnw_mv = pump_pulse(
+            state, data, sizing, wanted, moves, flags)
+        step.keeper_closed |= closed
+    state.last_delay = delay_state
 
     if tap_low:
         state.lock, state.count_in, state.count_out = False, 0, 0
@@ -551,6 +592,7 @@ def figures(corner, data, sizing, steps, state):
         elif not inside:
             settle = None
     pairs = [step for step in steps if step.pair]
+    against = [step for step in pairs if (step.state == NSLOW) != (gap_pct(corner, step.vpw, step.vnw) > 0)]
     balanced = [step.index for step in steps if step.state == BALANCED]
     rise = last_rise(steps)
     gaps = [abs(gap_pct(corner, vpw, vnw)) for vpw, vnw in last]
@@ -559,6 +601,8 @@ def figures(corner, data, sizing, steps, state):
         "balance": balanced[0] if balanced else None,
         "lock": rise,
         "last_pair": pairs[-1].index if pairs else None,
+        "pairs": len(pairs),
+        "pairs_against": len(against),
         "vpw_end_v": state.vpw,
         "vnw_end_v": state.vnw,
         "delay_end_ns": final_delay,
@@ -568,8 +612,8 @@ def figures(corner, data, sizing, steps, state):
         "lock_end": steps[-1].lock,
         "lock_flag_ok": steps[-1].lock and not any(
             step.lock and abs(step.delay_ns - REFERENCE_NS) / REFERENCE_NS * 100 > SETTLE_BAND_PCT for step in steps),
-        "step_nw_mv": max([abs(step.dvnw_mv) for step in steps] + [0.0]),
-        "step_pw_mv": max([abs(step.dvpw_mv) for step in steps] + [0.0]),
+        "step_nw_mv": max([step.step_mv(NW) for step in steps] + [0.0]),
+        "step_pw_mv": max([step.step_mv(PW) for step in steps] + [0.0]),
         "ripple_vnw_mv": 1000 * (max(v for _, v in last) - min(v for _, v in last)),
         "ripple_vpw_mv": 1000 * (max(v for v, _ in last) - min(v for v, _ in last)),
         "vpw_min_v": min(v for v, _ in points),
@@ -600,8 +644,11 @@ def pair_vector(data, sizing, state_name, width_ns):
 def balance_gain(corner, data, sizing, vpw, vnw, width_ns=0.1):
     """Sensor difference removed per ns of sensor pulse by a pair move at (vpw, vnw).
 
-    With the state one period late the balance loop is stable below 1 and does
-    not ring below 0.25.
+    The pair move's pulse is the live sensor difference and its direction is
+    the state of the period before, so while the difference keeps its sign it
+    falls by this share every comparison. Below 1 a pair move never carries it
+    past zero. Above 1 each crossing is followed by one move the wrong way,
+    so the loop rings, and above the square root of 2 the ringing grows.
     """
     tn, tp = sensors_at(corner, vpw, vnw)
     state_name = NSLOW if tn >= tp else PSLOW

@@ -12,6 +12,26 @@ def test_transistors_are_counted_through_instances():
     assert counts == {"leaf": 2, "middle": 4, "top": 7}
 
 
+def test_an_instance_continued_on_the_next_line_is_counted():
+    counts = build.transistors([CASES / "continued.spice"])
+    assert counts == {"leaf": 2, "top": 4}
+
+
+def test_a_continuation_line_that_continues_nothing_fails():
+    with pytest.raises(ValueError, match="continuation line"):
+        build.transistors([CASES / "orphan.spice"])
+
+
+def test_the_control_counts_its_rule_table_as_drawn():
+    import klayout.db as kdb
+
+    from hilowell import blocks, tech
+    counts = build.transistors(sorted(Path("schematics").glob("*.spice")))
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    assert counts["control"] == blocks.block(layout, "control").transistors > counts["rules"]
+
+
 def test_a_subcircuit_that_holds_itself_is_refused():
     with pytest.raises(ValueError, match="instantiates itself"):
         build.transistors([CASES / "loop.spice"])

@@ -121,7 +121,7 @@ def test_dead_band_columns_are_not_swapped():
     assert lm.threshold_state(item, 0.1, 1.2) == (lm.PSLOW, pytest.approx(1.0))
     item.sensor_n, item.sensor_p = (lm.Grid({key: 21.0 for key in item.replica.points}, "n", logarithmic=True),
                                     lm.Grid({key: 20.0 for key in item.replica.points}, "p", logarithmic=True))
-    assert lm.threshold_state(item, 0.1, 1.2) == (lm.BALANCED, 0.0)
+    assert lm.threshold_state(item, 0.1, 1.2) == (lm.BALANCED, pytest.approx(1.0))
 
 
 # threshold state
@@ -229,24 +229,24 @@ def test_state_acts_one_period_late():
 def test_pulse_cap_just_past_and_just_inside():
     for width, expected in ((SIZING.cap_ns + 0.01, SIZING.cap_ns), (SIZING.cap_ns - 0.01, SIZING.cap_ns - 0.01)):
         item = flat(100.0 + width)
-        state = lm.State(vpw=0.2, vnw=1.5, keeper=False, decided=lm.PSLOW, pending=(lm.PSLOW, 0.0))
+        state = lm.State(vpw=0.2, vnw=1.5, keeper=False, decided=lm.PSLOW, pending=lm.PSLOW)
         step = lm.comparison(item, data_of(item), SIZING, state, 1)
         expected_v, _ = WELLS.steps(-SIZING.i_nw_ua * expected / 1000, 0.0)
-        assert step.dvnw_mv == pytest.approx(1000 * expected_v, rel=1e-9)
+        assert step.delay_dvnw_mv == pytest.approx(1000 * expected_v, rel=1e-9)
 
 
 def test_step_against_hand_calculation_and_sign():
     item = flat(103.0)
-    state = lm.State(vpw=0.2, vnw=1.5, keeper=False, decided=lm.NSLOW, pending=(lm.NSLOW, 0.0))
+    state = lm.State(vpw=0.2, vnw=1.5, keeper=False, decided=lm.NSLOW, pending=lm.NSLOW)
     step = lm.comparison(item, data_of(item), SIZING, state, 1)
-    assert step.dvpw_mv == pytest.approx(SIZING.i_pw_ua * 3.0 / WELLS.pw_pf, rel=0.01)
-    assert step.dvpw_mv > 0 and 0 < step.dvnw_mv < 0.1 * step.dvpw_mv
+    assert step.delay_dvpw_mv == pytest.approx(SIZING.i_pw_ua * 3.0 / WELLS.pw_pf, rel=0.01)
+    assert step.delay_dvpw_mv > 0 and 0 < step.delay_dvnw_mv < 0.1 * step.delay_dvpw_mv
 
 
 def test_keeper_closes_below_its_threshold_only():
     item = flat(97.0)
     for vpw, closes in ((0.0199, True), (0.0201, False)):
-        state = lm.State(vpw=vpw, vnw=1.2, keeper=False, decided=lm.BALANCED, pending=(lm.BALANCED, 0.0))
+        state = lm.State(vpw=vpw, vnw=1.2, keeper=False, decided=lm.BALANCED, pending=lm.BALANCED)
         step = lm.comparison(item, data_of(item), SIZING, state, 1)
         assert step.keeper_closed is closes
         assert (state.vpw == lm.KEEPER_TAP) is closes
@@ -254,16 +254,16 @@ def test_keeper_closes_below_its_threshold_only():
 
 def test_keeper_opens_on_a_forward_move():
     item = flat(103.0)
-    state = lm.State(vpw=lm.KEEPER_TAP, vnw=1.2, keeper=True, decided=lm.NSLOW, pending=(lm.NSLOW, 0.0))
+    state = lm.State(vpw=lm.KEEPER_TAP, vnw=1.2, keeper=True, decided=lm.NSLOW, pending=lm.NSLOW)
     lm.comparison(item, data_of(item), SIZING, state, 1)
     assert not state.keeper and state.vpw > lm.KEEPER_TAP
 
 
 def test_held_keeper_takes_no_kick_from_the_n_well():
     item = flat(97.0)
-    state = lm.State(vpw=lm.KEEPER_TAP, vnw=1.2, keeper=True, decided=lm.NSLOW, pending=(lm.NSLOW, 0.0))
+    state = lm.State(vpw=lm.KEEPER_TAP, vnw=1.2, keeper=True, decided=lm.NSLOW, pending=lm.NSLOW)
     step = lm.comparison(item, data_of(item), SIZING, state, 1)
-    assert step.dvnw_mv > 0 and state.vpw == lm.KEEPER_TAP
+    assert step.delay_dvnw_mv > 0 and state.vpw == lm.KEEPER_TAP
 
 
 @pytest.mark.parametrize("count, locked", [(15, False), (16, True)])
@@ -292,6 +292,124 @@ def test_long_delay_past_two_high_times_holds_lock_low():
     assert not step.lock and step.delay_state == "long" and step.pulse_ns == SIZING.cap_ns
 
 
+# timing of the pair move
+
+def pair_state(vpw=0.1, vnw=1.2, used=lm.NSLOW, last_delay="band"):
+    return lm.State(vpw=vpw, vnw=vnw, keeper=False, decided=used, pending=used, last_delay=last_delay)
+
+
+def pair_step(pulse_ns, nw_ua, pw_ua, used=lm.NSLOW):
+    """Well changes in V of a pair move under ``used``, by hand."""
+    width = min(pulse_ns, SIZING.cap_ns)
+    slow_pw = used == lm.NSLOW
+    charge_nw = nw_ua * width / 1000 * (1 if slow_pw else -1)
+    charge_pw = pw_ua * width / 1000 * (1 if slow_pw else -1)
+    return WELLS.steps(charge_nw, charge_pw)
+
+
+def test_pair_move_uses_the_live_pulse_and_the_state_before():
+    item = flat(100.0, n_scale=40.0)
+    state = pair_state(used=lm.PSLOW)
+    tn, tp = lm.sensors_at(item, 0.1, 1.2)
+    step = lm.comparison(item, data_of(item), SIZING, state, 1)
+    assert step.pair and step.state == lm.PSLOW and state.pending == lm.NSLOW
+    assert step.sensor_pulse_ns == pytest.approx(tn - tp)
+    dnw, dpw = pair_step(tn - tp, SIZING.pair_nw_ua, SIZING.pair_pw_ua, lm.PSLOW)
+    assert step.pair_dvnw_mv == pytest.approx(1000 * dnw) and step.pair_dvpw_mv == pytest.approx(1000 * dpw)
+    assert step.pair_dvnw_mv < 0 and step.pair_dvpw_mv < 0
+
+
+def test_pair_move_then_delay_move_in_one_comparison():
+    # 100.9 ns at the launch is in band; the pair move's larger N-well half makes it long
+    item = corner(delay=104.4, n_scale=40.0)
+    state = pair_state()
+    step = lm.comparison(item, data_of(item), SIZING, state, 1)
+    assert item.replica.at(0.1, 1.2) == pytest.approx(100.9)
+    dnw, dpw = pair_step(SIZING.cap_ns, SIZING.pair_nw_ua, SIZING.pair_pw_ua)
+    assert step.pair and step.pair_dvnw_mv == pytest.approx(1000 * dnw)
+    assert step.delay_ns == pytest.approx(item.replica.at(0.1 + dpw, 1.2 + dnw))
+    assert step.delay_state == "long" and state.last_delay == "long"
+    assert step.moves == [(lm.PW, lm.FORWARD, pytest.approx(step.pulse_ns), SIZING.i_pw_ua)]
+    assert state.vpw == pytest.approx(0.1 + dpw + step.delay_dvpw_mv / 1000)
+    assert state.vnw == pytest.approx(1.2 + dnw + step.delay_dvnw_mv / 1000)
+
+
+def test_delay_move_reads_the_flags_after_the_pair_move():
+    # the pair move's P-well half lifts VPW past the 0.37 V clamp, which then blocks the delay move
+    item = flat(103.0, n_scale=65.0)
+    state = pair_state(vpw=0.365)
+    step = lm.comparison(item, data_of(item), SIZING, state, 1)
+    assert step.pair and "pw_forward" not in step.flags and "pw_forward" in step.delay_flags
+    assert step.delay_state == "long" and step.moves == []
+
+
+@pytest.mark.parametrize("last_delay", ["long", "short", None])
+def test_no_pair_move_after_a_comparison_out_of_band(last_delay):
+    item = flat(100.0, n_scale=40.0)
+    state = pair_state(last_delay=last_delay)
+    step = lm.comparison(item, data_of(item), SIZING, state, 1)
+    assert not step.pair and step.pair_moves == [] and step.sensor_pulse_ns > 1
+    assert (state.vpw, state.vnw) == (0.1, 1.2) and state.last_delay == "band"
+    assert lm.comparison(item, data_of(item), SIZING, state, 2).pair
+
+
+def test_no_pair_move_after_the_tap_low():
+    state = pair_state()
+    low = flat(201.0, n_scale=40.0)
+    step = lm.comparison(low, data_of(low), replace(SIZING, i_nw_ua=0.0, i_pw_ua=0.0), state, 1)
+    assert step.delay_state == "long" and step.pulse_ns == SIZING.cap_ns and state.last_delay == "long"
+    item = flat(100.0, n_scale=40.0)
+    assert not lm.comparison(item, data_of(item), SIZING, state, 2).pair
+
+
+def test_balanced_read_drives_a_pair_move_under_the_state_before():
+    # 3% apart at the launch: BALANCED is read, and its small pulse is the pair move's
+    item = flat(100.0, n_scale=18.54 / math.exp(-0.3))
+    state = pair_state()
+    step = lm.comparison(item, data_of(item), SIZING, state, 1)
+    assert state.pending == lm.BALANCED and step.state == lm.NSLOW
+    assert step.sensor_pulse_ns == pytest.approx(0.54)
+    dnw, dpw = pair_step(0.54, SIZING.pair_nw_ua, SIZING.pair_pw_ua)
+    assert step.pair and step.pair_dvpw_mv == pytest.approx(1000 * dpw) and step.pair_dvnw_mv == pytest.approx(1000 * dnw)
+    assert not lm.comparison(item, data_of(item), SIZING, state, 2).pair
+
+
+def test_no_pair_move_without_an_edge_in_the_window():
+    item = flat(100.0, n_scale=200.0 / math.exp(-0.3), p_scale=180.0)
+    state = pair_state()
+    step = lm.comparison(item, data_of(item), SIZING, state, 1)
+    assert step.sensor_pulse_ns == 0.0 and not step.pair and state.pending is None and state.decided == lm.NSLOW
+
+
+@pytest.mark.parametrize("n_scale, p_scale, closes", [(18.0, 19.5, True), (200.0, 180.0, False)])
+def test_pair_move_closes_the_keeper_only_with_a_pulse(n_scale, p_scale, closes):
+    item = flat(100.0, n_scale=n_scale, p_scale=p_scale)
+    state = pair_state(vpw=0.019, used=lm.PSLOW)
+    step = lm.comparison(item, data_of(item), SIZING, state, 1)
+    assert (step.sensor_pulse_ns > 0) is closes
+    assert not step.pair and step.keeper_closed is closes and state.keeper is closes
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 3.0), (3.0, 1.0)])
+def test_pair_end_is_the_latest_in_both_orders(first, second):
+    data = data_of(*(corner(name=name) for name in lm.CORNERS))
+    runs = {name: ([], None, None) for name in lm.CORNERS}
+    steps = [lm.Step(index, 0.1, 1.2, 100.0, 0.0, "band", lm.NSLOW, pulse, 0.0, (), pair=True)
+             for index, pulse in enumerate((first, second, 9.0), 1)]
+    steps[2].pair = False
+    runs["fs"] = (steps, None, None)
+    fast = min(lm.sensors_at(data.corners["fs"], 0.1, 1.2))
+    assert loopdoc.pair_end_ns(data, SIZING, runs) == pytest.approx(fast + 3.0)
+
+
+@pytest.mark.parametrize("used, counted", [(lm.NSLOW, 0), (lm.PSLOW, 1)])
+def test_pair_moves_against_the_live_difference_are_counted(used, counted):
+    item = corner(n_scale=40.0)
+    step = lm.Step(1, 0.1, 1.2, 100.0, 0.0, "band", used, 1.0, 0.0, (), pair=True)
+    found = lm.figures(item, data_of(item), SIZING, [step], lm.State(vpw=0.1, vnw=1.2))
+    assert found["pairs"] == 1 and found["pairs_against"] == counted
+
+
 # figures and sizing
 
 @pytest.mark.parametrize("first, second", [(3.0, 5.0), (5.0, 3.0)])
@@ -299,9 +417,19 @@ def test_largest_step_in_both_orders(first, second):
     item = corner()
     steps = [lm.Step(1, 0.1, 1.2, 100.0, 0.0, "band", None, 0.0, 0.0, ()),
              lm.Step(2, 0.1, 1.2, 100.0, 0.0, "band", None, 0.0, 0.0, ())]
-    steps[0].dvpw_mv, steps[1].dvpw_mv = first, second
-    steps[0].dvnw_mv, steps[1].dvnw_mv = -second, -first
+    steps[0].delay_dvpw_mv, steps[1].delay_dvpw_mv = first, second
+    steps[0].delay_dvnw_mv, steps[1].delay_dvnw_mv = -second, -first
     found = lm.figures(item, data_of(item), SIZING, steps, lm.State(vpw=0.1, vnw=1.2))
+    assert found["step_pw_mv"] == 5.0 and found["step_nw_mv"] == 5.0
+
+
+@pytest.mark.parametrize("pair, delay", [(3.0, 5.0), (5.0, 3.0)])
+def test_largest_step_is_one_pulse_of_either_move(pair, delay):
+    item = corner()
+    step = lm.Step(1, 0.1, 1.2, 100.0, 0.0, "band", None, 0.0, 0.0, ())
+    step.pair_dvpw_mv, step.delay_dvpw_mv = pair, delay
+    step.pair_dvnw_mv, step.delay_dvnw_mv = -delay, -pair
+    found = lm.figures(item, data_of(item), SIZING, [step], lm.State(vpw=0.1, vnw=1.2))
     assert found["step_pw_mv"] == 5.0 and found["step_nw_mv"] == 5.0
 
 

@@ -1,0 +1,13 @@
+* the control's band latch: Q follows not A while CK is high and is held by a weak inverter while it is
+* low; RNN clears Q
+.subckt bandbit A CK CKN RNN Q QN VDD VSS
+xpa m A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+xpc Q CKN m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+xnc Q CK k VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xna k A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xclear Q RNN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xqn QN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xqp QN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xhn Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
+xhp Q QN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
+.ends bandbit

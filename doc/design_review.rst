@@ -37,16 +37,20 @@ built parts have shown.
      - Four block flags and the replacement rules. The sensor pair moves only
        when both halves are free, and a blocked fast-well reverse move passes
        to the slow well.
-     - A control-logic bench over every threshold state, delay state and
-       block flag, and the loop bench at sf and fs with LOCK asserted. Not
-       built yet. The pump control brings the first and the whole generator
-       the second. The loop model of ``make loop-model`` (``doc/loop.rst``)
-       applies the four flags and the replacement rules to the benches'
-       tables: at sf VPW stays at the keeper tap with PSLOW set, every pair
-       move is blocked at the P-well floor, the delay enters the band at
-       comparison 13 and LOCK rises at 28. At fs LOCK rises at 35 and never
-       falls. ``tests/test_loopmodel.py`` checks each replacement rule and a
-       pair move blocked on either half.
+     - The control bench: ``control_rules`` sets every threshold state, delay
+       state and combination of the six flags on the extracted rule table
+       (768 operating points) and finds no point whose switch outputs differ
+       from the loop model's rule table at tt, and ``control_pulses`` and
+       ``control`` run the moves at tt, ss and ff and on the divider at tt
+       (``doc/control.rst``). The loop bench at sf and fs with LOCK asserted
+       needs the whole generator, not built yet. The loop model of ``make
+       loop-model`` (``doc/loop.rst``) applies the four flags and the
+       replacement rules to the benches' tables: at sf VPW stays at the
+       keeper tap with PSLOW set, every pair move is blocked at the P-well
+       floor, the delay enters the band at comparison 13 and LOCK rises at
+       28. At fs LOCK rises at 35 and never falls.
+       ``tests/test_loopmodel.py`` checks each replacement rule and a pair
+       move blocked on either half.
    * - DR-2
      - blocking
      - A cascoded nfet_g5v0d10v5 sink reaches 0.73 to 0.87 of its current at
@@ -349,24 +353,33 @@ is not.
      - The keeper closes only on a P-well reverse move wanted below 0.02 V.
        Between 0.02 V and 0.05 V the move is blocked and replaced. The up
        current follows its replica branch only down to 0.05 V.
-     - The control bench and the loop case at tt with CLK at 10.2 MHz. Not
-       built yet (``hilowell:case:keeper_close_step``). The loop model of
-       ``make loop-model`` (``doc/loop.rst``) closes the keeper only on a
-       P-well reverse move wanted below 20 mV. The closing step of at most 15
-       mV moves the delay by 0.37 ns to 0.94 ns at the five corners' end
-       states, inside the ±1 ns band, and the 10.2 MHz case rests VPW at 32.7
-       mV. ``tests/test_loopmodel.py`` closes it at 19.9 mV and not at 20.1
-       mV.
+     - The control bench: ``control`` on the divider at tt closes the keeper
+       on a pair move under PSLOW wanted with KP high and on a short move
+       with KP high, leaves it open on both with KP low, and opens it on a
+       P-well forward move, with no comparison wrong (``control_keeper``).
+       The loop case at tt with CLK at 10.2 MHz needs the whole generator,
+       not built yet (``hilowell:case:keeper_close_step``,
+       ``hilowell:case:keeper_rest``). The loop model of ``make loop-model``
+       (``doc/loop.rst``) closes the keeper only on a P-well reverse move
+       wanted below 20 mV. The closing step of at most 15 mV moves the delay
+       by 0.37 ns to 0.94 ns at the five corners' end states, inside the ±1
+       ns band, and the 10.2 MHz case rests VPW at 32.7 mV.
+       ``tests/test_loopmodel.py`` closes it at 19.9 mV and not at 20.1 mV.
    * - R3-5
      - minor
      - The lock counter was cleared during reset and also counted the 20-edge
        stretch, so the block would not leave reset or LOCK could rise at
        release.
-     - The counter counts the stretch and is cleared at its end.
-     - The control bench. The divider's five-bit counter counts the stretch
-       and stops at 20, so it is free for the lock counter once the internal
-       reset is released. The clear at the end of the stretch comes with the
-       control (``hilowell:case:counter_clear_after_stretch``).
+     - The counter counts the stretch and is cleared at its end. The divider
+       keeps RN in a latch set at a count of 20, so the control can clear the
+       counter: it runs while the band state disagrees with LOCK and is held
+       clear while they agree, which they do at the end of the stretch.
+     - The control bench: ``control`` on the extracted divider and control at
+       tt reads the counter at 20 before RN rises and clear after it
+       (``control_stretch_clear``), and LOCK after 16 comparisons in band and
+       cleared after 4 out of band (``control_lock``). The loop run from
+       reset needs the whole generator
+       (``hilowell:case:counter_clear_after_stretch``).
 
 Sensor study
 ------------
@@ -453,7 +466,12 @@ R4-1 to R4-5 were found by re-running the study's sensors at −40 °C and at VD
        N-well half weighted by 2.4 passes the 5 ns cap. Capping each half
        alone undoes the weighting.
      - The larger half is capped and the smaller half is scaled with it.
-     - The control bench and the loop model at fs. Not built yet
+     - The control bench and the loop model at fs. The control cuts the
+       sensor pulse of a pair move at its pair cap (3.17 ns at tt, 3.95 ns at
+       ss and 2.79 ns at ff on ``control_pulses``), and both halves run the
+       same pulse, the P-well half at its lower pair current selected by
+       PAIR, so the ratio is set by the currents and holds after the cap. The
+       pumps' pair currents are not built yet
        (``hilowell:case:weighted_pair_move``). At the fs lock point the built
        sensor takes 15.2 ns (``benches/lockpoint.sp``), so a 5% gap gives
        0.76 ns and 1.8 ns weighted.
@@ -494,12 +512,15 @@ R4-1 to R4-5 were found by re-running the study's sensors at −40 °C and at VD
        at fs after an overshoot, and the delay left the band by 1.4 ns.
      - The weight is by well: the N-well half is about 2.4 times the P-well
        half in delay terms.
-     - The control bench and the loop model at fs. The control bench is not
-       built yet (``hilowell:case:weighted_pair_move``). The loop model of
-       ``make loop-model`` (``doc/loop.rst``) weights by well in either
-       state, with the P-well half at 8.8 uA and the N-well half at 47.4 uA.
-       Its fs run acts only on NSLOW and BALANCED, so the state after an
-       overshoot is not reached there.
+     - The control bench and the loop model at fs. The control's weight is by
+       well whatever the state: PAIR selects the P-well pair current for
+       either direction, and ``control_rules`` checks the pair moves of NSLOW
+       and PSLOW at every flag combination. The pumps' currents are not built
+       yet (``hilowell:case:weighted_pair_move``). The loop model of ``make
+       loop-model`` (``doc/loop.rst``) weights by well in either state, with
+       the P-well half at 8.8 uA and the N-well half at 47.4 uA. Its fs run
+       acts only on NSLOW and BALANCED, so the state after an overshoot is
+       not reached there.
 
 Above-threshold sensor study
 ----------------------------
@@ -688,12 +709,15 @@ two models were not compared with each other.
        at most 17 mV at 27 °C.
      - The loop model sets the cap at 4.0 ns, which gives 14.6 mV on VNW and
        15.3 mV on VPW at the delay-move currents, so that the cap and the
-       pump current may run 10% long together and stay within 17 mV (the
-       cap alone may reach 4.4 ns). These are the largest steps of every
-       corner's run. ``tests/test_loopmodel.py`` checks the cap in both
-       orders of the currents, with a cap 0.05 ns longer past the limit. The
-       control bench's cap width at tt, ss and ff and the clamp bench are not
-       built yet.
+       pump current may run 10% long together and stay within 17 mV (the cap
+       alone may reach 4.4 ns). These are the largest steps of every corner's
+       run. ``tests/test_loopmodel.py`` checks the cap in both orders of the
+       currents, with a cap 0.05 ns longer past the limit. The drawn
+       control's caps, with IB at 0.5 uA from a source, are 3.97 ns, 4.34 ns
+       and 3.67 ns for the delay moves and 3.17 ns, 3.95 ns and 2.79 ns for
+       the pair moves at tt, ss and ff (``control_pulse_cap`` and
+       ``control_pair_cap``, at most 4.4 ns). The clamp bench is not built
+       yet.
 
 Project findings
 ----------------
@@ -773,10 +797,13 @@ Project findings
        replica with the sensors, before the control, the pumps, the bias, the
        clamps and the switches. Each flip-flop takes 22 transistors, and the
        three blocks held twelve.
-     - The plan's budget is now 800 (DR-14). The comparator has no
-       flip-flop and 129 transistors, the PFD 122 with its longer reset
-       delay, and each sensor 11, so the generator holds 423 of 800. The
-       control must still share the divider's counter.
+     - The plan's budget is now 800 (DR-14). The comparator has no flip-flop
+       and 129 transistors, the PFD 122 with its longer reset delay, and each
+       sensor 11. The control shares the divider's counter as its lock
+       counter: the divider gains a latch for RN and the counter's clear (158
+       transistors), and the control holds 254 with its rule table of 106, so
+       the generator holds 685 of 800, and 115 remain for the level shifters,
+       the pumps, the bias, the clamps and the switches.
      - ``make`` prints the count of every cell and of the generator, and
        ``tests/test_build.py`` passes at 800 and fails at 801.
    * - H-6
@@ -891,3 +918,54 @@ Project findings
        and their wiring.
      - ``thcomp_power`` (stretch, at tt) and
        ``hilowell:miss:thcomp_power``. Row 6 is judged on the loop run.
+   * - H-13
+     - major
+     - The control cannot store a sensor pulse from one period to the next,
+       so it cannot make the loop model's pair move, which applied the pulse
+       read in the period before together with that period's state.
+     - The control makes the pair move on the comparator's live PULSE, gated
+       by the band state of the comparison before and steered by the state
+       that the comparator holds, and the loop model now follows that timing:
+       a comparison may hold a pair move and then a delay move, with the
+       flags decided before each. The sizing did not change, and the fs run
+       balances 3 comparisons later (``doc/loop.rst``).
+     - ``tests/test_loopmodel.py`` (a pair move and a delay move in one
+       comparison, no pair move after a comparison out of band, a BALANCED
+       read whose small live pulse drives a pair move), ``make loop-model``,
+       and ``control`` on the divider at tt (``control_sequence``).
+   * - H-14
+     - major
+     - In the first drawing of the control the count of 20 that ends the
+       stretch set LOCK: while CLRN cleared the counter, Q2 fell before Q4,
+       and for a moment the latch saw its set without its clear. The band
+       latch also fought its reset, so it could read in band at the end of
+       the stretch.
+     - LOCK is set at 16 only after a run in band (Q4 with the band state),
+       and the out-of-band latch is set throughout the reset, so that the
+       band latch's write and its clear agree.
+     - ``control`` on the divider at tt: ``control_lock`` and
+       ``control_stretch_clear``.
+   * - H-15
+     - major
+     - On the extracted control the error pulse is stretched by about 0.9 ns
+       in the gates and the wiring of the long row before it reaches the
+       band's delay, so the band is wider than the model's 1 ns and not alike
+       each way: an error of 1.5 ns moves the wells when long and not when
+       short at tt, neither way at ss, and both ways at ff. The delay moves
+       run up to 0.53 ns (tt) longer than the error, the P-well switches 0.3
+       to 0.4 ns longer than the N-well ones.
+     - None yet. The band's delay was shortened to place the long side's edge
+       near 1 ns at tt; the error's two edges must pass through gates alike,
+       and the row's long wiring must be kept off the band's path.
+     - ``control_band`` (at ff) and the stretch row ``control_band_tt_ss``,
+       with ``hilowell:miss:control_band`` and
+       ``hilowell:miss:control_move_width``.
+   * - H-16
+     - major
+     - At ss a sensor pulse of 2 ns reaches PAIR as 1.6 ns and moves neither
+       well, and one of 1 ns moves no well; at tt and ff both move. The last
+       pair moves of the fs approach carry pulses of this size.
+     - None yet. The rule table's gates are slow on PAIR's long wiring; PAIR
+       must reach them on a shorter or stronger path.
+     - ``control_moves`` (at tt and ff) and the stretch row
+       ``control_moves_ss``, with ``hilowell:miss:control_short_pair``.

@@ -307,6 +307,18 @@ pfd --corner NAME`` on the extracted netlists at 0.2 ns.
      - 0
      - at most 0.25 ns
 
+The figures of this section and of the step comparison below were made on
+the divider before its counter was shared with the control. On the present
+divider the pfd bench, run by ``signoff run signoff/bbgen.toml --only
+drc,lvs,pex,spec``, reads the same counts and every row within its limit at
+tt, ss_cold and ff_hot. P's high time reads 99.60 ns, 98.43 ns and 99.81 ns,
+the pulse at zero error +0.45 ns, −1.03 ns and +0.78 ns, and the gain 1.014,
+1.019 and 1.013. The reset pulse is unchanged at 4.40 ns, 11.71 ns and 2.52
+ns. The largest error read with the wrong sign is now 0.22 ns at tt, because
+the sweep's point at the PFD's own zero moved by 3 ps to read short. P rises
+30 ps to 90 ps later after CLK, as LAUNCH, which now clocks the counter, is
+more heavily loaded. The ff column and the step comparison were not run again.
+
 A positive pulse is LONG and a negative one SHORT. The loop locks the replica
 delay to P's high time less the pulse at zero error, so at tt it sits 0.83 ns
 below the reference period. At ss_cold the bench reaches 100 ns with VDDR at

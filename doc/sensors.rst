@@ -263,8 +263,8 @@ That point lies 29.3 mV below the P-well clamp at 0.37 V and 176.9 mV below the
 N-well clamp at 1.88 V. Row 3 at fs can therefore be met inside the limits,
 but the loop's last steps toward balance must stay below 29.3 mV, and the
 clamp comparator's offset must be smaller still, or the P-well clamp blocks
-the final approach. The behavioural loop model and the loop run must show
-this. The 0.84 um pass nfet with a single output inverter placed the point
+the final approach. The behavioural loop model ends the fs approach 33.4 mV
+below the clamp (``doc/loop.rst``), and the loop run must show it too. The 0.84 um pass nfet with a single output inverter placed the point
 21.0 mV below the clamp, and the 0.7 um nfet 6.4 mV below it, both with the
 comparator on the outputs (``signoff sim signoff/bbgen.toml lockpoint
 --corner fs``, with the comparator's earlier drawings). A wider pass nfet
@@ -297,8 +297,8 @@ does not change which device reads slow.
 The balance loop's gain is the sensor delay times the well step per ns of
 pulse times the gap's slope against the wells. At the fs lock point the sensor
 takes 14.2 ns, so 5% of it is 0.71 ns, and the gap changes by −413%/V on VPW
-and −132%/V on VNW. The gain itself is computed by the loop model, which is
-not built yet.
+and −132%/V on VNW. The gain itself is computed by the loop model
+(``doc/loop.rst``, ``make loop-model``).
 
 Not covered
 -----------

@@ -98,7 +98,7 @@ Figure                                                 tt     ss     ff
 delay move cut by the cap, longest output (ns)         3.97   4.34   3.67
 pair move cut by the cap, longest output (ns)          3.17   3.95   2.79
 delay move less an error of 2.5 ns, largest (ns)       0.53   0.87   0.32
-pair move less a sensor pulse of 2 ns, largest (ns)    0.16   0.36   0.12
+pair move less a sensor pulse of 2 ns, largest (ns)    0.19   0.43   0.10
 error of +1.5 ns                                       moves  holds  moves
 error of -1.5 ns                                       holds  holds  moves
 errors of 2.5 ns and more, and of 0.5 ns               right  right  right

@@ -493,6 +493,36 @@ def stretch_cleared(run):
     return 1
 
 
+class Widths:
+    """The pulses that give the caps and the widths' errors, gathered over the comparisons."""
+
+    def __init__(self):
+        self.found = {"cap_ns": [], "pair_cap_ns": [], "move_error_ns": [], "pair_error_ns": []}
+
+    def take(self, item, pair, delay):
+        moves = [(output, width) for output, width in delay.items() if output != "pair"]
+        if item.capped:
+            self.found["cap_ns"] += [(width, item.index, "delay", output, width) for output, width in moves]
+        if item.pulse >= CAP_ERROR_NS:
+            self.found["pair_cap_ns"] += [(width, item.index, "pair", output, width) for output, width in pair.items()]
+        if not item.flag and MOVE_ERROR_NS[0] <= abs(item.error) <= MOVE_ERROR_NS[1]:
+            self.found["move_error_ns"] += [(abs(width - abs(item.error)), item.index, "delay", output, width)
+                                            for output, width in moves]
+        if PAIR_ERROR_NS[0] <= item.pulse <= PAIR_ERROR_NS[1]:
+            self.found["pair_error_ns"] += [(abs(width - item.pulse), item.index, "pair", output, width)
+                                            for output, width in pair.items()]
+
+    def report(self, lines, out):
+        for found in self.found.values():
+            for _, index, window, output, width in found:
+                lines.append(f"width {index} {window} {output} {width:.2f} ns")
+        for name, found in self.found.items():
+            if found:
+                out[name] = max(found)[0]
+            else:
+                lines.append(f"no pulse gives {name}")
+
+
 def sequence_figures(run):
     seen, extra = observe(run)
     expected = expected_sequence(run.comparisons)
@@ -500,7 +530,7 @@ def sequence_figures(run):
     out = {"comparisons": len(run.comparisons), "near_edge": 0, "move_wrong": 0, "extra_moves": len(extra),
            "pair_skipped": 0}
     lock_wrong = lock_skipped = keeper_wrong = keeper_skipped = 0
-    caps, pair_caps, move_errors, pair_errors = [], [], [], []
+    widths = Widths()
     lock, keep = run.traces["lock"], run.traces["keep"]
 
     for item, outcome in zip(run.comparisons, expected):
@@ -526,16 +556,7 @@ def sequence_figures(run):
             lines.append(f"moves {item.index}: expected " + "; expected ".join(wrong))
 
         # widths
-        if item.capped:
-            caps += [(width, item.index, "delay", output) for output, width in delay.items() if output != "pair"]
-        if item.pulse >= CAP_ERROR_NS:
-            pair_caps += [(width, item.index, "pair", output) for output, width in pair.items()]
-        if not item.flag and MOVE_ERROR_NS[0] <= abs(item.error) <= MOVE_ERROR_NS[1]:
-            move_errors += [(abs(width - abs(item.error)), item.index, "delay", output, width)
-                            for output, width in delay.items() if output != "pair"]
-        if PAIR_ERROR_NS[0] <= item.pulse <= PAIR_ERROR_NS[1]:
-            pair_errors += [(abs(width - item.pulse), item.index, "pair", output, width)
-                            for output, width in pair.items()]
+        widths.take(item, pair, delay)
 
         # keeper and LOCK
         if len(outcome.keepers) == 1:
@@ -553,16 +574,7 @@ def sequence_figures(run):
         else:
             lock_skipped += 1
 
-    for width, index, window, output in caps + pair_caps:
-        lines.append(f"width {index} {window} {output} {width:.2f} ns")
-    for _, index, window, output, width in move_errors + pair_errors:
-        lines.append(f"width {index} {window} {output} {width:.2f} ns")
-    for name, found in (("cap_ns", caps), ("pair_cap_ns", pair_caps), ("move_error_ns", move_errors),
-                        ("pair_error_ns", pair_errors)):
-        if found:
-            out[name] = max(found)[0]
-        else:
-            lines.append(f"no pulse gives {name}")
+    widths.report(lines, out)
 
     out["lock_wrong"], out["lock_skipped"] = lock_wrong, lock_skipped
     out.update(lock_counts(run, seen, lines))
@@ -578,7 +590,7 @@ def pulses_figures(run):
     expected = expected_sequence(run.comparisons)
     lines = [f"extra {output} at {rise:.2f} ns, {width:.2f} ns wide" for output, rise, width in extra]
     out = {"comparisons": len(run.comparisons), "move_wrong": len(extra), "band_wrong": 0}
-    caps, pair_caps, move_errors, pair_errors = [], [], [], []
+    widths = Widths()
     for item, outcome in zip(run.comparisons, expected):
         pair, delay = seen[(item.index, "pair")], seen[(item.index, "delay")]
         moved = bool(set(delay) - {"pair"})
@@ -599,26 +611,8 @@ def pulses_figures(run):
             out["move_wrong"] += 1
             lines.append(f"moves {item.index}: expected pair move {names(next(iter(outcome.pairs)))}, "
                          f"pulsed {names(pair)}")
-        if item.capped:
-            caps += [(width, item.index, "delay", output) for output, width in delay.items() if output != "pair"]
-        if item.pulse >= CAP_ERROR_NS:
-            pair_caps += [(width, item.index, "pair", output) for output, width in pair.items()]
-        if not item.flag and MOVE_ERROR_NS[0] <= abs(item.error) <= MOVE_ERROR_NS[1]:
-            move_errors += [(abs(width - abs(item.error)), item.index, "delay", output, width)
-                            for output, width in delay.items() if output != "pair"]
-        if PAIR_ERROR_NS[0] <= item.pulse <= PAIR_ERROR_NS[1]:
-            pair_errors += [(abs(width - item.pulse), item.index, "pair", output, width)
-                            for output, width in pair.items()]
-    for width, index, window, output in caps + pair_caps:
-        lines.append(f"width {index} {window} {output} {width:.2f} ns")
-    for _, index, window, output, width in move_errors + pair_errors:
-        lines.append(f"width {index} {window} {output} {width:.2f} ns")
-    for name, found in (("cap_ns", caps), ("pair_cap_ns", pair_caps), ("move_error_ns", move_errors),
-                        ("pair_error_ns", pair_errors)):
-        if found:
-            out[name] = max(found)[0]
-        else:
-            lines.append(f"no pulse gives {name}")
+        widths.take(item, pair, delay)
+    widths.report(lines, out)
     out["max_step_ns"] = run.step
     return lines, out
 

@@ -95,43 +95,51 @@ FLAG, and sensor pulses of 1, 2 and 10 ns under NSLOW.
 =====================================================  =====  =====  =====
 Figure                                                 tt     ss     ff
 =====================================================  =====  =====  =====
-delay move cut by the cap, longest output (ns)         3.97   4.34   3.67
-pair move cut by the cap, longest output (ns)          3.17   3.95   2.79
-delay move less an error of 2.5 ns, largest (ns)       0.53   0.87   0.32
-pair move less a sensor pulse of 2 ns, largest (ns)    0.19   0.43   0.10
+delay move cut by the cap, longest output (ns)         3.26   3.88   2.87
+pair move cut by the cap, longest output (ns)          3.26   4.08   2.80
+delay move less an error of 2.5 ns, largest (ns)       0.39   0.74   0.22
+pair move less a sensor pulse of 2 ns, largest (ns)    0.20   0.96   0.08
 error of +1.5 ns                                       moves  holds  moves
 error of -1.5 ns                                       holds  holds  moves
 errors of 2.5 ns and more, and of 0.5 ns               right  right  right
-sensor pulse of 2 ns                                   moves  lost   moves
-sensor pulse of 1 ns                                   moves  lost   moves
+sensor pulse of 2 ns                                   moves  moves  moves
+sensor pulse of 1 ns                                   moves  holds  moves
 =====================================================  =====  =====  =====
 
 The caps stay within the 4.4 ns that keeps a step at the delay-move currents
 within 17 mV (DR-17), at all three corners. They are shorter than the loop
-model's 4.0 ns at tt and ff, which keeps the steps smaller and slows only the
-largest corrections.
+model's 4.0 ns, which keeps the steps smaller and slows only the largest
+corrections. Neither cap has a MIM unit: each timing node is its own wiring
+and device capacitance, beside the gates that it ends, and the delay moves'
+node, which carries less wiring, has a current source five times as long.
 
 The band is wider than the model's 1 ns and not alike each way: the error
 pulse is stretched by about 0.9 ns in the gates and the wiring of the long row
 before it reaches the band's delay, so an error of 1.5 ns reads in band on the
 short side at tt and on both sides at ss. The P-well switches' pulses run 0.3
-to 0.4 ns longer than the N-well ones. At ss a sensor pulse of 2 ns reaches
-PAIR as 1.6 ns and moves neither well. These are listed as
-``hilowell:miss:control_band``, ``hilowell:miss:control_short_pair`` and
-``hilowell:miss:control_move_width``, and the stretch rows
-``control_band_tt_ss`` and ``control_moves_ss`` print them.
+to 0.4 ns longer than the N-well ones. At ss a sensor pulse of 2 ns moves the
+P-well half for only 1.04 ns, and one of 1 ns moves no well. These are listed
+as ``hilowell:miss:control_band``, ``hilowell:miss:control_short_pair`` and
+``hilowell:miss:control_move_width``, and the stretch row
+``control_band_tt_ss`` prints the band. The rule table's gates sit at the end
+of the row, beside the gates that make ML, MS and PAIR, so that the move
+pulses reach them on short wiring; in the drawing before, with the rule table
+first, the 2 ns sensor pulse moved no well at ss.
 
-The cap by hand: at tt the delay cap's source sinks 3.92 uA with IB at 0.5 uA
-(an operating point of the extracted ``pulsecap_ib`` with its node at 0.8 V),
-its inverter trips at 0.624 V (a DC sweep of the same cell), and the node
-carries 10.6 fF of extracted wiring, a 2.6 fF MIM unit and about 3 fF of
-device capacitance, about 16 fF in all. The ramp from VDD to the trip then
-takes 16 fF x 0.576 V / 3.92 uA = 2.35 ns. The extracted control on the pulse
-bench's plan at tt, run by hand with the node and the cap's output saved,
-ramped in 1.62 ns at 0.33 V/ns, and the cap's output rose 3.39 ns after the
-request, which adds the slow inverter on the ramp and the gates after it. The
-hand figure is 45% above the simulated ramp; the coupling of the node to its
-switching neighbours, which the hand figure counts as load, speeds the ramp.
+The pair cap by hand: at tt the pair cap's source sinks 3.92 uA with IB at
+0.5 uA (an operating point of the extracted ``pulsecap`` with its node at
+0.8 V and the gate at the 0.793 V that the diode in ``pulsecap_ib`` sets), its
+inverter trips at 0.624 V (a DC sweep of the same cell), and the node carries
+3.75 fF of extracted wiring and about 3 fF of device capacitance (two drains
+and the inverter's gates), 6.75 fF in all. The ramp from VDD to the trip then
+takes 6.75 fF x 0.576 V / 3.92 uA = 0.99 ns. The extracted control on the
+pulse bench's plan at tt, run by hand with the node saved, fell from its peak
+of 1.28 V, where the request's rise had coupled it, to the trip in 0.79 ns, so
+the hand figure is 25% long. The cap's 3.26 ns at the outputs adds the
+request's rise, the cap inverter's slow transition on the ramp and the gates
+after it. The delay moves' cap is not compared by hand: its long source's
+channel shares charge with the node when the switch closes, so its ramp does
+not start from VDD.
 
 Keeper and lock counter
 -----------------------

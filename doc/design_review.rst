@@ -467,8 +467,8 @@ R4-1 to R4-5 were found by re-running the study's sensors at −40 °C and at VD
        alone undoes the weighting.
      - The larger half is capped and the smaller half is scaled with it.
      - The control bench and the loop model at fs. The control cuts the
-       sensor pulse of a pair move at its pair cap (3.17 ns at tt, 3.95 ns at
-       ss and 2.79 ns at ff on ``control_pulses``), and both halves run the
+       sensor pulse of a pair move at its pair cap (3.26 ns at tt, 4.08 ns at
+       ss and 2.80 ns at ff on ``control_pulses``), and both halves run the
        same pulse, the P-well half at its lower pair current selected by
        PAIR, so the ratio is set by the currents and holds after the cap. The
        pumps' pair currents are not built yet
@@ -713,8 +713,8 @@ two models were not compared with each other.
        alone may reach 4.4 ns). These are the largest steps of every corner's
        run. ``tests/test_loopmodel.py`` checks the cap in both orders of the
        currents, with a cap 0.05 ns longer past the limit. The drawn
-       control's caps, with IB at 0.5 uA from a source, are 3.97 ns, 4.34 ns
-       and 3.67 ns for the delay moves and 3.17 ns, 3.95 ns and 2.79 ns for
+       control's caps, with IB at 0.5 uA from a source, are 3.26 ns, 3.88 ns
+       and 2.87 ns for the delay moves and 3.26 ns, 4.08 ns and 2.80 ns for
        the pair moves at tt, ss and ff (``control_pulse_cap`` and
        ``control_pair_cap``, at most 4.4 ns). The clamp bench is not built
        yet.
@@ -952,7 +952,7 @@ Project findings
        band's delay, so the band is wider than the model's 1 ns and not alike
        each way: an error of 1.5 ns moves the wells when long and not when
        short at tt, neither way at ss, and both ways at ff. The delay moves
-       run up to 0.53 ns (tt) longer than the error, the P-well switches 0.3
+       run up to 0.39 ns (tt) longer than the error, the P-well switches 0.3
        to 0.4 ns longer than the N-well ones.
      - None yet. The band's delay was shortened to place the long side's edge
        near 1 ns at tt; the error's two edges must pass through gates alike,
@@ -962,10 +962,15 @@ Project findings
        ``hilowell:miss:control_move_width``.
    * - H-16
      - major
-     - At ss a sensor pulse of 2 ns reaches PAIR as 1.6 ns and moves neither
-       well, and one of 1 ns moves no well; at tt and ff both move. The last
-       pair moves of the fs approach carry pulses of this size.
-     - None yet. The rule table's gates are slow on PAIR's long wiring; PAIR
-       must reach them on a shorter or stronger path.
-     - ``control_moves`` (at tt and ff) and the stretch row
-       ``control_moves_ss``, with ``hilowell:miss:control_short_pair``.
+     - In the first drawing of the control, with the rule table's gates at
+       the start of the row and ML, MS and PAIR made at its end, a sensor
+       pulse of 2 ns reached PAIR as 1.6 ns at ss and moved neither well, and
+       one of 1 ns moved no well; at tt and ff both moved. The last pair
+       moves of the fs approach carry pulses of this size.
+     - The rule table's gates now sit at the end of the row, beside the gates
+       that make the move pulses, and the pulse caps have no MIM unit, so
+       their nodes stay local. At ss the 2 ns pulse now moves both halves,
+       the P-well half for only 1.04 ns, and the 1 ns pulse still moves no
+       well. PAIR must reach the gates faster still.
+     - ``control_moves`` (at tt, ss and ff) and
+       ``hilowell:miss:control_short_pair``.

@@ -381,7 +381,7 @@ def control():
     The divider's counter counts the comparisons that disagree with LOCK and
     is cleared by CLRN while they agree.
     """
-    return rules("PAIR") + [
+    return [
         wire("rn", "inv_1", "RN", "rn_n"),
         # lock: the counter runs while the band state disagrees with LOCK
         wire("ag", "aoi22", "inb", "lock_n", "inb_n", "LOCK", "agree"),
@@ -424,16 +424,14 @@ def control():
         wire("pq", "nor2", "pulse_n", "inb_n", "preq"),
         wire("mp", "nand3", "PULSE", "inb", "capp_n", "mp_n"),
         wire("mpo", "inv_2", "mp_n", "PAIR"),
-        # the pulse caps last, beside their capacitors, so that the nodes they time stay short
+        # the pulse caps beside the move gates
         wire("capd", "pulsecap_ib", "dreq", "IB", "xd", "capd"),
         wire("capdn", "inv_1", "capd", "capd_n"),
         wire("capp", "pulsecap", "preq", "IB", "xp", "capp"),
-        wire("cappn", "inv_1", "capp", "capp_n")]
+        wire("cappn", "inv_1", "capp", "capp_n")] + rules("PAIR")
 
 
-# the delay move's cap has a MIM unit beside its own node's wiring; the pair move's cap, whose node
-# carries more wiring, has none
-CONTROL_CAPS = (Caps("xd", 1, 1.0),)
+CONTROL_CAPS = ()
 RULES_PINS = ("ML", "MS", "MP", "NSLOW", "PSLOW", "DECIDED", "PWF", "PWR", "NWF", "NWR", "KP", "AV", "RN",
               "NW_FWD", "NW_REV", "PW_FWD", "PW_REV", "KEEP", "VDD", "VSS")
 CONTROL_PINS = ("LONG", "SHORT", "FLAG", "P", "CLK", "LAUNCH", "RN", "PULSE", "NSLOW", "PSLOW", "DECIDED",

@@ -231,10 +231,15 @@ def pulsecap():
 def pulsecap_ib():
     """A pulse cap with the diode that the bias current IB sets the current of both pulse caps with.
 
-    The diode has half the width of each cap's current source and 5.5 times its length.
+    The diode has half the width of the other cap's current source and 5.5 times its length. This cap's
+    own source is SOURCE_L long, for its node carries less wiring than the other's.
     """
     return [Fet("diode", N, 0.42, 5.5, "IB", "IB", "VSS")] + [
-        Fet(fet.name, fet.device, fet.w, fet.l, fet.d, "IB" if fet.g == "VB" else fet.g, fet.s) for fet in pulsecap()]
+        Fet(fet.name, fet.device, fet.w, SOURCE_L if fet.name == "src" else fet.l, fet.d,
+            "IB" if fet.g == "VB" else fet.g, fet.s) for fet in pulsecap()]
+
+
+SOURCE_L = 5
 
 
 CELLS = {

@@ -33,7 +33,6 @@ xoobn oclr_n oob oob_n VDD VSS nand2
 xdq erd er oob dreq_n VDD VSS oai21
 xdqi dreq_n dreq VDD VSS inv_1
 xcapd dreq IB xd capd VDD VSS pulsecap_ib
-xcxd xd VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * each move pulse starts on the series side of a nand and drives the rule table's gates along the row
 * through a strong inverter
 xcapdn capd capd_n VDD VSS inv_1

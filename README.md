@@ -44,7 +44,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Eve
 | `revgate`, `fwdgate`, `keepgate` | the control's complex gates for the reverse moves, the N-well forward move and the keeper's set side | A to I, Y, VDD VSS |
 | `inv_delay` | a slow inverter whose rising and falling delays are alike, for the control's band | A Y VDD VSS |
 | `bandbit` | the control's band latch, written while CK is high and held by a weak inverter | A CK CKN RNN Q QN VDD VSS |
-| `pulsecap`, `pulsecap_ib` | the pulse cap's delay element: a node held at VDD and discharged at a current mirrored from the bias current IB, with the mirror's diode in `pulsecap_ib` | REQ VB (or IB) X CAP VDD VSS |
+| `pulsecap`, `pulsecap_ib` | the pulse cap's delay element: a node held at VDD and discharged at a current mirrored from the bias current IB, with the mirror's diode and a longer current source in `pulsecap_ib` | REQ VB (or IB) X CAP VDD VSS |
 | `rules` | the control's rule table: the four pump switches and the keeper latch from the move pulses, the threshold state and the six flags | ML MS MP NSLOW PSLOW DECIDED PWF PWR NWF NWR KP AV RN NW_FWD NW_REV PW_FWD PW_REV KEEP VDD VSS |
 | `control` | the pump control: the delay error from LONG, SHORT and FLAG, the band, the move pulses and their pulse caps, the band latch, the pair move on the sensor PULSE, the rule table and LOCK on the divider's counter (`doc/control.rst`) | LONG SHORT FLAG P CLK LAUNCH RN PULSE NSLOW PSLOW DECIDED PWF PWR NWF NWR KP AV IB Q2 Q4 NW_FWD NW_REV PW_FWD PW_REV PAIR KEEP LOCK CLRN VDD VSS |
 | `mosfet_sweep` | a fixed list of 29 nfet_01v8 and pfet_01v8 drawings that spans the device generator's range, every terminal on a pin | D, G and S of each device (each source and drain column without metal), SUB NW |

@@ -529,7 +529,7 @@ def sequence_figures(run):
     lines = [f"extra {output} at {rise:.2f} ns, {width:.2f} ns wide" for output, rise, width in extra]
     out = {"comparisons": len(run.comparisons), "near_edge": 0, "move_wrong": 0, "extra_moves": len(extra),
            "pair_skipped": 0}
-    lock_wrong = lock_skipped = keeper_wrong = keeper_skipped = 0
+    tally = dict.fromkeys(("keeper_wrong", "keeper_skipped", "lock_wrong", "lock_skipped"), 0)
     widths = Widths()
     lock, keep = run.traces["lock"], run.traces["keep"]
 
@@ -559,26 +559,21 @@ def sequence_figures(run):
         widths.take(item, pair, delay)
 
         # keeper and LOCK
-        if len(outcome.keepers) == 1:
-            wanted = next(iter(outcome.keepers))
-            if keep.high(item.time + KEEP_READ_NS) != wanted:
-                keeper_wrong += 1
-                lines.append(f"keeper {item.index}: expected {int(wanted)}, read {1 - int(wanted)}")
-        else:
-            keeper_skipped += 1
-        if len(outcome.locks) == 1:
-            wanted = next(iter(outcome.locks))
-            if lock.high(item.time + LOCK_READ_NS) != wanted:
-                lock_wrong += 1
-                lines.append(f"lock {item.index}: expected {int(wanted)}, read {1 - int(wanted)}")
-        else:
-            lock_skipped += 1
+        for name, levels, trace, read_ns in (("keeper", outcome.keepers, keep, KEEP_READ_NS),
+                                             ("lock", outcome.locks, lock, LOCK_READ_NS)):
+            if len(levels) != 1:
+                tally[name + "_skipped"] += 1
+                continue
+            wanted = next(iter(levels))
+            if trace.high(item.time + read_ns) != wanted:
+                tally[name + "_wrong"] += 1
+                lines.append(f"{name} {item.index}: expected {int(wanted)}, read {1 - int(wanted)}")
 
     widths.report(lines, out)
 
-    out["lock_wrong"], out["lock_skipped"] = lock_wrong, lock_skipped
+    out["lock_wrong"], out["lock_skipped"] = tally["lock_wrong"], tally["lock_skipped"]
     out.update(lock_counts(run, seen, lines))
-    out["keeper_wrong"], out["keeper_skipped"] = keeper_wrong, keeper_skipped
+    out["keeper_wrong"], out["keeper_skipped"] = tally["keeper_wrong"], tally["keeper_skipped"]
     out["stretch_cleared"] = stretch_cleared(run)
     out["max_step_ns"] = run.step
     return lines, out

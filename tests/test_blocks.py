@@ -219,3 +219,18 @@ def test_a_capacitor_that_differs_from_the_schematic_is_found(tmp_path, bug):
     copy = tmp_path / "thcomp.spice"
     copy.write_text(f"* deliberate test bug: one capacitor {bug} differs\n" + text.replace(line, changed))
     assert block_caps("thcomp") != schematic_caps(copy)
+
+
+def test_a_net_on_one_port_with_capacitors_gets_its_vertical(layout, monkeypatch):
+    placed = []
+
+    def spy(requests):
+        found = assign_verticals(requests)
+        placed.append(found)
+        return found
+
+    monkeypatch.setattr(blocks, "assign_verticals", spy)
+    logic_row(layout, "one_port", [wire("a", "inv_1", "x", "y")], ("x",), caps=[blocks.Caps("y", 1, 1.0)])
+    assert ("a", "Y") in placed[-1]
+    logic_row(layout, "no_caps", [wire("a", "inv_1", "x", "y")], ("x",))
+    assert ("a", "Y") not in placed[-1]

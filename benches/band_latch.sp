@@ -1,8 +1,8 @@
 the control's band latch: writes of one LAUNCH low time, holds through the period and the clear
-* the extracted bandbit alone. CK is the control's launch_n and CKN its LAUNCH: the latch is written
-* while CK is high, for 30 ns here, a CLK low time of 30% of its period, shorter than the 50 ns that a
-* CLK of even duty gives. Q and QN are read 1 ns before the inputs change again: at the end of each
-* write, 19 ns after CK falls, and at the ends of the holds. Q and QN each drive an inverter, as in the control.
+* the extracted bandbit alone, with CK as the control's launch_n and CKN as its LAUNCH. The latch is
+* written while CK is high, for 30 ns here, a CLK low time of 30% of its period. Q and QN are read 1 ns
+* before the inputs change again, which is at the end of each write, 19 ns after CK falls and at the
+* ends of the holds. Q and QN each drive an inverter, as in the control.
 vdd vdd 0 dc {vdd}
 vss vss 0 dc 0
 va a 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0)
@@ -20,7 +20,7 @@ xlqn qn lqn vdd vss inv_1
 set num_threads=1
 let supply = @vdd[dc]
 echo "supply $&supply"
-save q qn
+save q qn ck
 tran 0.1n 600n 0 0.1n
 
 * sample times in ns, the case, and the level that Q holds there
@@ -41,5 +41,14 @@ while index le 12
   let index = index + 1
 end
 echo "samples $&taken"
+
+* the writes' delays, from CK's rise to Q's crossing of half the supply
+let half = supply / 2
+meas tran write_1 trig v(ck) val=$&half rise=1 targ v(q) val=$&half rise=1
+meas tran write_0 trig v(ck) val=$&half rise=2 targ v(q) val=$&half fall=1
+let write_1_ns = write_1 * 1e9
+let write_0_ns = write_0 * 1e9
+echo "write_1_ns = $&write_1_ns"
+echo "write_0_ns = $&write_0_ns"
 .endc
 .end

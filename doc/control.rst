@@ -4,13 +4,14 @@ Pump control
 The pump control applies the loop model's rule table (*hilowell architecture*,
 section Operation, and ``doc/loop.rst``) to the pulses of the PFD and the
 threshold comparator, and drives the four pump switches, the pair-move current
-select, the P-well keeper and LOCK. It is the cell ``control`` (254
+select, the P-well keeper and LOCK. It is the cell ``control`` (256
 transistors), built in one row of the project's logic cells, and its rule table
 is also drawn alone as the cell ``rules`` (106 transistors) for the operating
 point bench. Both are clean in DRC, LVS and extraction in ``signoff run
 signoff/bbgen.toml``. Every figure on this page comes from the control benches
-in that run (``control_rules``, ``control_pulses`` and ``control``) on the
-extracted netlists at a 0.5 ns maximum step, except where another run is named.
+in that run (``control_rules``, ``control_pulses`` and ``control`` at a 0.5 ns
+maximum step, ``band_latch`` at 0.1 ns) on the extracted netlists, except where
+another run is named.
 
 Pins
 ----
@@ -52,7 +53,8 @@ ML or MS. The out-of-band latch is cleared while P and CLK are both high,
 before any error can begin, and is set throughout the reset.
 
 The band latch takes the out-of-band latch's state while LAUNCH is low and
-holds it through the next period. Since the control stores no sensor pulse,
+holds it through the next period. Its hold inverter's paths to both rails are
+open while it is written, so that a write never fights the hold. Since the control stores no sensor pulse,
 the pair move is made on the comparator's live PULSE of the next period
 (PAIR), gated by the band state of the comparison before and steered by the
 state that the comparator holds. The loop model follows this timing
@@ -95,10 +97,10 @@ FLAG, and sensor pulses of 1, 2 and 10 ns under NSLOW.
 =====================================================  =====  =====  =====
 Figure                                                 tt     ss     ff
 =====================================================  =====  =====  =====
-delay move cut by the cap, longest output (ns)         3.26   3.88   2.87
+delay move cut by the cap, longest output (ns)         3.26   3.86   2.87
 pair move cut by the cap, longest output (ns)          3.26   4.08   2.80
 delay move less an error of 2.5 ns, largest (ns)       0.39   0.74   0.22
-pair move less a sensor pulse of 2 ns, largest (ns)    0.20   0.96   0.08
+pair move less a sensor pulse of 2 ns, largest (ns)    0.19   0.99   0.08
 error of +1.5 ns                                       moves  holds  moves
 error of -1.5 ns                                       holds  holds  moves
 errors of 2.5 ns and more, and of 0.5 ns               right  right  right
@@ -118,7 +120,7 @@ pulse is stretched by about 0.9 ns in the gates and the wiring of the long row
 before it reaches the band's delay, so an error of 1.5 ns reads in band on the
 short side at tt and on both sides at ss. The P-well switches' pulses run 0.3
 to 0.4 ns longer than the N-well ones. At ss a sensor pulse of 2 ns moves the
-P-well half for only 1.04 ns, and one of 1 ns moves no well. These are listed
+P-well half for only 1.01 ns, and one of 1 ns moves no well. These are listed
 as ``hilowell:miss:control_band``, ``hilowell:miss:control_short_pair`` and
 ``hilowell:miss:control_move_width``, and the stretch row
 ``control_band_tt_ss`` prints the band. The rule table's gates sit at the end
@@ -166,10 +168,47 @@ counter at 20 before RN rose and clear after it               1
 FLAG at comparison 9 restarts the count, so LOCK rises after the sixteen
 comparisons after it and not after the eight before.
 
+Band latch
+----------
+
+The band latch (``bandbit``, 11 transistors) is written through two pfets in
+series for a comparison in band and two nfets in series for one out of band,
+while CK (LAUNCH inverted) is high, and held by an inverter whose paths to VDD
+and VSS pass through a pfet on CK and an nfet on CK's complement, so that
+neither path is on while the latch is written. RNN clears it through an nfet
+of W 0.84 um, against the hold's two pfets of W 0.42 um in series.
+
+``band_latch`` writes the extracted cell with CK high for 30 ns, a CLK low
+time of 30% of its period, holds each state through a period while A changes,
+and clears it with CK low. Q and QN each drive an inverter. Its row
+``band_latch_cold`` runs at sf and ss at -40 C with VDD at 1.14 V and 1.26 V,
+where slow pfets make the write of a one slowest.
+
+========================================================  ======  ======  ======  ======
+Figure at -40 C                                           sf      sf      ss      ss
+                                                          1.14 V  1.26 V  1.14 V  1.26 V
+========================================================  ======  ======  ======  ======
+write of a one, CK's rise to Q at half of VDD (ns)        1.96    0.85    1.39    0.72
+write of a zero, CK's rise to Q at half of VDD (ns)       0.14    0.11    0.24    0.17
+levels of Q and QN not within 10% of their rail, of 24    0       0       0       0
+========================================================  ======  ======  ======  ======
+
+The same bench run by ``signoff sim signoff/bbgen.toml band_latch --corner
+tt,sf,fs,ss,ff`` at -40 C reads no wrong level at any of the five processes,
+nor at 125 C with ``--corner ff_hot,ss_cold --at temp=125`` (ff and ss
+devices, both supplies).
+
 Not yet shown
 -------------
 
 The level shifters, pumps, bias and clamps that the control drives and reads
 are not built, so no bench runs the control in the loop. The bias current is
-a source. The control bench does not run at sf and fs, the corners of the
-loop's pair moves, nor at the cold and hot crossings.
+a source. In CI the control benches run at 27 C only, and only the band latch
+runs at the cold crossings. Run by hand at sf, -40 C and 1.26 V (``signoff
+sim signoff/bbgen.toml control --corner sf --at temp=-40 --at vdd=1.26``),
+the ``control`` bench sets LOCK after 16 comparisons in band and makes every
+pair move, but a short error of 2.5 ns reads in band there, so that move is
+not made and LOCK is still high at the last comparison, where the counter
+rule has it low. The caps there run 5.09 ns (delay) and 4.80 ns (pair),
+beyond the 4.4 ns of DR-17. The control bench does not run at sf and fs at 27 C, the
+corners of the loop's pair moves.

@@ -713,7 +713,7 @@ two models were not compared with each other.
        alone may reach 4.4 ns). These are the largest steps of every corner's
        run. ``tests/test_loopmodel.py`` checks the cap in both orders of the
        currents, with a cap 0.05 ns longer past the limit. The drawn
-       control's caps, with IB at 0.5 uA from a source, are 3.26 ns, 3.88 ns
+       control's caps, with IB at 0.5 uA from a source, are 3.26 ns, 3.86 ns
        and 2.87 ns for the delay moves and 3.26 ns, 4.08 ns and 2.80 ns for
        the pair moves at tt, ss and ff (``control_pulse_cap`` and
        ``control_pair_cap``, at most 4.4 ns). The clamp bench is not built
@@ -801,8 +801,8 @@ Project findings
        and 129 transistors, the PFD 122 with its longer reset delay, and each
        sensor 11. The control shares the divider's counter as its lock
        counter: the divider gains a latch for RN and the counter's clear (158
-       transistors), and the control holds 254 with its rule table of 106, so
-       the generator holds 685 of 800, and 115 remain for the level shifters,
+       transistors), and the control holds 256 with its rule table of 106, so
+       the generator holds 687 of 800, and 113 remain for the level shifters,
        the pumps, the bias, the clamps and the switches.
      - ``make`` prints the count of every cell and of the generator, and
        ``tests/test_build.py`` passes at 800 and fails at 801.
@@ -970,7 +970,13 @@ Project findings
      - The rule table's gates now sit at the end of the row, beside the gates
        that make the move pulses, and the pulse caps have no MIM unit, so
        their nodes stay local. At ss the 2 ns pulse now moves both halves,
-       the P-well half for only 1.04 ns, and the 1 ns pulse still moves no
+       the P-well half for only 1.01 ns, and the 1 ns pulse still moves no
        well. PAIR must reach the gates faster still.
      - ``control_moves`` (at tt, ss and ff) and
        ``hilowell:miss:control_short_pair``.
+   * - H-17
+     - major
+     - At sf, -40 C and 1.26 V the band latch's pfets lost a write to its
+       hold nfet, so LOCK never rose.
+     - The hold opens both rail paths during the write.
+     - ``band_latch_cold`` (sf, ss, -40 C).

@@ -199,13 +199,19 @@ def keepgate():
 
 
 def bandbit():
-    """The control's band latch: Q follows not A while CK is high and holds through a weak
-    inverter while it is low, and RNN clears Q."""
+    """The control's band latch: Q follows not A while CK is high and holds through an inverter
+    while it is low, and RNN clears Q.
+
+    The hold inverter is clocked: its paths to both rails are open while CK is high, so that a write
+    never fights the hold, and the clear overcomes its two pfets in series. The clocked devices sit
+    beside the write device on the same clock, so that the ports of CK and CKN stay short.
+    """
     return [Fet("pa", P, 1.26, L, "m", "A", "VDD"), Fet("pc", P, 1.26, L, "Q", "CKN", "m"),
+            Fet("hcn", N, 0.42, L, "h", "CKN", "VSS"), Fet("hcp", P, 0.42, L, "j", "CK", "VDD"),
             Fet("nc", N, 0.84, L, "k", "CK", "Q"), Fet("na", N, 0.84, L, "k", "A", "VSS"),
             Fet("clear", N, 0.84, L, "Q", "RNN", "VSS"),
             Fet("qn", N, 0.42, L, "QN", "Q", "VSS"), Fet("qp", P, 0.84, L, "QN", "Q", "VDD"),
-            Fet("hn", N, 0.42, 2, "Q", "QN", "VSS"), Fet("hp", P, 0.42, 2, "Q", "QN", "VDD")]
+            Fet("hn", N, 0.42, L, "Q", "QN", "h"), Fet("hp", P, 0.42, L, "Q", "QN", "j")]
 
 
 def oai21():

@@ -43,7 +43,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Eve
 | `aoi22`, `oai21`, `aoi42` | and-or-invert gates: not (A and B or C and D), not (A and (B or C)), not (A and B and C and D or E and F) | A to F, Y, VDD VSS |
 | `revgate`, `fwdgate`, `keepgate` | the control's complex gates for the reverse moves, the N-well forward move and the keeper's set side | A to I, Y, VDD VSS |
 | `inv_delay` | a slow inverter whose rising and falling delays are alike, for the control's band | A Y VDD VSS |
-| `bandbit` | the control's band latch, written while CK is high and held by a weak inverter | A CK CKN RNN Q QN VDD VSS |
+| `bandbit` | the control's band latch, written while CK is high and held by an inverter whose paths to the rails are open while it is written | A CK CKN RNN Q QN VDD VSS |
 | `pulsecap`, `pulsecap_ib` | the pulse cap's delay element: a node held at VDD and discharged at a current mirrored from the bias current IB, with the mirror's diode and a longer current source in `pulsecap_ib` | REQ VB (or IB) X CAP VDD VSS |
 | `rules` | the control's rule table: the four pump switches and the keeper latch from the move pulses, the threshold state and the six flags | ML MS MP NSLOW PSLOW DECIDED PWF PWR NWF NWR KP AV RN NW_FWD NW_REV PW_FWD PW_REV KEEP VDD VSS |
 | `control` | the pump control: the delay error from LONG, SHORT and FLAG, the band, the move pulses and their pulse caps, the band latch, the pair move on the sensor PULSE, the rule table and LOCK on the divider's counter (`doc/control.rst`) | LONG SHORT FLAG P CLK LAUNCH RN PULSE NSLOW PSLOW DECIDED PWF PWR NWF NWR KP AV IB Q2 Q4 NW_FWD NW_REV PW_FWD PW_REV PAIR KEEP LOCK CLRN VDD VSS |
@@ -57,7 +57,7 @@ The sensors and the logic cells are row cells (`hilowell.rowcell`): single-finge
 
 The replica's sign-off figures come from `benches/replica.sp` on the extracted netlist. The sensors' come from `benches/sensors.sp` (both sensors over a grid of VPW and VNW, and a relaunch with LAUNCH high for 170 ns of every 200 ns) and `benches/lockpoint.sp` (the island's sensors and replica together near the fs lock point). Both benches load each sensor output with the extracted comparator, wired as in the generator. `hilowell.sensorbench` turns their lines into figures, and also prints the 10% to 90% rise time of each sensor output at zero bias, whose longer value (`edge_max_ns`) is judged by the `sensor_edge` row.
 
-`benches/logic.sp` checks the truth tables of the logic cells and the flip-flop's capture, hold and reset, and `hilowell.logicbench` counts the wrong outputs. `benches/pfd.sp` runs the extracted divider, PFD and replica, with the replica delay set through VDDR by the bench, over the pairing at reset release, delays of 2.7 periods and 311 ns, a ramp from 311 ns to 100 ns, a sweep of small delay errors and a 50 ns reset in operation, and `hilowell.pfdbench` rebuilds each comparison from the printed edges.
+`benches/logic.sp` checks the truth tables of the logic cells and the flip-flop's capture, hold and reset, and `hilowell.logicbench` counts the wrong outputs. `benches/band_latch.sp` writes the extracted band latch with CK high for 30 ns, holds it through a period and clears it, at sf and ss at -40 C with VDD at 1.14 V and 1.26 V, and the same post counts its wrong levels. `benches/pfd.sp` runs the extracted divider, PFD and replica, with the replica delay set through VDDR by the bench, over the pairing at reset release, delays of 2.7 periods and 311 ns, a ramp from 311 ns to 100 ns, a sweep of small delay errors and a 50 ns reset in operation, and `hilowell.pfdbench` rebuilds each comparison from the printed edges.
 
 `benches/thcomp.sp`, `benches/thcomp_sensors.sp` and `benches/thcomp_search.sp` are written by `python -m hilowell.thcompdeck`. The cases bench runs the comparator on ideal edges at 4% and 6% of an 18 ns delay in both orders, on lone edges and on windows without an edge. It runs the first five cases at a maximum step of 0.05 ns and all cases again at the loop's step of 0.5 ns, and prints the flags of both runs, the pulse widths and the comparator's power. The sensors bench runs it on the sensor cells at zero bias for three windows at both steps. The search bench bisects the dead band between 2% and 8% in both orders at a first-edge delay of 18 ns (`signoff sim --at delay=N` sets another). Each of its runs repeats the period once, so that the period that is read starts with the held edges of the period before. `hilowell.thcompbench` turns the lines of the three benches into figures. All three set `.options bypass=0`, because with bypass on ngspice integrated the ramps in jumps and the flags moved.
 

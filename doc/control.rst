@@ -54,11 +54,11 @@ before any error can begin, and is set throughout the reset.
 
 The band latch takes the out-of-band latch's state while LAUNCH is low and
 holds it through the next period. Its hold inverter's paths to both rails are
-open while it is written, so that a write never fights the hold. Since the control stores no sensor pulse,
-the pair move is made on the comparator's live PULSE of the next period
-(PAIR), gated by the band state of the comparison before and steered by the
-state that the comparator holds. The loop model follows this timing
-(``doc/loop.rst``).
+open while it is written, so that a write never fights the hold. Since the
+control stores no sensor pulse, the pair move is made on the comparator's live
+PULSE of the next period (PAIR), gated by the band state of the comparison
+before and steered by the state that the comparator holds. The loop model
+follows this timing (``doc/loop.rst``).
 
 Each move pulse is cut by a pulse cap: a node held at VDD and discharged at a
 current mirrored from IB, whose inverter ends the pulse. The delay moves and
@@ -202,13 +202,13 @@ Not yet shown
 -------------
 
 The level shifters, pumps, bias and clamps that the control drives and reads
-are not built, so no bench runs the control in the loop. The bias current is
-a source. In CI the control benches run at 27 C only, and only the band latch
-runs at the cold crossings. Run by hand at sf, -40 C and 1.26 V (``signoff
-sim signoff/bbgen.toml control --corner sf --at temp=-40 --at vdd=1.26``),
-the ``control`` bench sets LOCK after 16 comparisons in band and makes every
-pair move, but a short error of 2.5 ns reads in band there, so that move is
-not made and LOCK is still high at the last comparison, where the counter
-rule has it low. The caps there run 5.09 ns (delay) and 4.80 ns (pair),
-beyond the 4.4 ns of DR-17. The control bench does not run at sf and fs at 27 C, the
-corners of the loop's pair moves.
+are not built, so no bench runs the control in the loop. The bias current is a
+source. In CI the control benches run at 27 C only, and of the control's parts
+only the band latch runs at -40 C. Run by hand at sf, -40 C and 1.26 V
+(``signoff sim signoff/bbgen.toml control --corner sf --at temp=-40 --at
+vdd=1.26``), the ``control`` bench sets LOCK after 16 comparisons in band and
+makes every pair move, but a short error of 2.5 ns reads in band there, so
+that move is not made and LOCK is still high at the last comparison, where the
+counter rule has it low. The caps there run 5.09 ns (delay) and 4.80 ns
+(pair), beyond the 4.4 ns of DR-17. The control bench does not run at sf and
+fs at 27 C, the corners of the loop's pair moves.

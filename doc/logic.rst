@@ -458,7 +458,10 @@ Threshold comparator
 The comparator reads the two sensors in the window that LAUNCH opens. The
 first edge marks its sensor as the fast one, and a sensor whose edge has not
 come when LAUNCH falls is the slow one. The pair reads BALANCED when the
-second edge follows the first by less than 5% of the first edge's delay. The
+second edge follows the first by less than 5% of the first edge's delay. At
+ff_hot, where the sensors take about 1 ns, the comparator in the generator
+reads NSLOW and BALANCED in alternate windows, so the dead band does not hold
+there. No requirement binds the comparator at ff_hot. The
 state is written after LAUNCH falls and holds until the next window with an
 edge, so a window without an edge changes nothing, and from reset DECIDED
 stays low until an edge has come. The control reads the state of a window one
@@ -557,7 +560,9 @@ lone edge's run to the end of the window.
    * - ff_hot
      - 0
      - 0
-     - 1.66, 0.93, NSLOW
+     - 1.66, 0.93, NSLOW; at ff_hot, where the sensors take about 1 ns, the
+       comparator in the generator reads NSLOW and BALANCED in alternate
+       windows, so the dead band does not hold there
      - 0.12, 0.20
 
 At sf the case at 4% with sensor_p first reads no state at 0.05 ns, and at ss

@@ -80,10 +80,11 @@ Figures
 The figures come from ``signoff run signoff/bbgen.toml`` with the bench
 ``benches/replica.sp`` on the extracted netlist, at tt, 27 °C and 1.2 V, with
 VNW at VDDR and VPW at 0 V, and TAP loaded by one ``inv_1`` as the PFD loads
-it. The delay runs from IN rising through half of VDDR
-to OUT rising through half of VDDR. The slopes are central differences over
-±50 mV about zero bias, where both device models are inside their stated
-forward-bias range.
+it. IN is driven from an ideal source with an edge of 0.1 ns, and OUT is left
+open. The delay runs from IN rising through half of VDDR to OUT rising
+through half of VDDR. The slopes are central differences over ±50 mV about
+zero bias, where both device models are inside their stated forward-bias
+range.
 
 .. list-table::
    :header-rows: 1
@@ -104,10 +105,14 @@ forward-bias range.
      - −35.1 ns/V
      -
 
+In the generator, where P drives IN and the PFD loads OUT, the zero-bias
+delay is longer, and its offset from 100 ns exceeds the 0.9% of
+``target_offset``.
+
 The tap's wire and its load add 0.28 ns to the 100.00 ns of the replica
 without them. ``make sizing`` fits a MIM side of 6.26 um for 100 ns with the
-load, and the drawn 6.27 um is kept, since the offset is well inside its
-limit.
+load, and the drawn 6.27 um is kept, since the bench's offset is well inside
+its limit.
 
 A positive ``kcpr_nw`` means that lowering VNW (forward bias on the pfets)
 shortens the delay, and a negative ``kcpr_pw`` that raising VPW (forward bias
